@@ -1,0 +1,37 @@
+# Pelac
+
+Pelac is a Python library of klayout.db layout primitives for the IHP SG13G2 process at
+1.2 V. Every device is drawn by Pelac itself; no kit PCell or macro is instanced. The
+library is proved by one block drawn only from its primitives, a 2.4 GHz class-C LC phase
+shifter with automatic amplitude control for the auxiliary path of a load-modulated
+balanced PA.
+
+| primitive | draws |
+|---|---|
+| `pelac.primitives.pair` | a matched, interdigitated sg13_lv_nmos pair with dummies at both ends |
+| `pelac.primitives.guard_ring` | a closed, contacted ptap ring in Metal1 |
+
+## Tools
+
+The machine must have ngspice, xschem, Magic, Netgen, KLayout, the ihp-sg13g2 kit under
+`$PDK_ROOT` and `signoff`. `signoff` is the project's sign-off: it runs the kit's DRC,
+LVS and extraction and judges every row of the specification. Only a run whose last line
+is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed
+in `signoff/pending`.
+
+## Commands
+
+    make        # venv, every layout and netlist, the kit's KLayout LVS, signoff on every configuration
+    make test   # the tests
+
+`make` creates the virtual environment in `.venv` from `pyproject.toml`. Built files go to
+`build/`, which is never committed.
+
+| path | holds |
+|---|---|
+| `pelac/` | the library |
+| `design/primitives/` | proof cells and their schematics |
+| `design/phase_shifter/` | the block |
+| `signoff/` | configurations, the copy of the locked limits, the pending list |
+| `tests/` | pytest; `cases/` for inputs the project writes, `fixtures/` for files from elsewhere, `faults/` for planted patches |
+| `doc/` | design review and reference manual |
