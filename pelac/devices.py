@@ -1,0 +1,279 @@
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from pelac.technology import (
+    DBU_UM,
+    NMOS_MIN_L_UM,
+    NMOS_MIN_W_UM,
+    RuleError,
+    check_grid,
+    check_minimum,
+    layer,
+    rules,
+    snap_down,
+    snap_up,
+)
+
+# contact and via columns
+CONTACT_UM = rules["Cnt.a"]
+CONTACT_SPACE_UM = rules["Cnt.b"]
+TAP_MIN_UM = rules["Cnt.a"] + 2 * rules["Cnt.c"]
+STRIP_UM = rules["V1.a"] + 2 * rules["V1.c"]
+VIA_UM = rules["V1.a"]
+
+
+def nm(value):
+    return int(round(value / DBU_UM))
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = DBU_UM
+    return layout
+
+
+class Canvas:
+    def __init__(self, cell):
+        self.cell = cell
+        self.layout = cell.layout()
+        if abs(self.layout.dbu - DBU_UM) > 1e-12:
+            raise RuleError(f"layout database unit {self.layout.dbu} um is not {DBU_UM} um")
+
+    def index(self, name):
+        return self.layout.layer(*layer(name))
+
+    def rect(self, name, x0, y0, x1, y1):
+        box = db.Box(nm(x0), nm(y0), nm(x1), nm(y1))
+        self.cell.shapes(self.index(name)).insert(box)
+        return box
+
+    def region(self, name, region):
+        self.cell.shapes(self.index(name)).insert(region)
+
+    def pin(self, metal, x0, y0, x1, y1, text):
+        # the kit's KLayout LVS reads the text purpose, Magic takes the pin purpose as a port
+        self.rect(f"{metal}.pin", x0, y0, x1, y1)
+        where = db.Trans(nm((x0 + x1) / 2), nm((y0 + y1) / 2))
+        for purpose in ("pin", "text"):
+            self.cell.shapes(self.index(f"{metal}.{purpose}")).insert(db.Text(text, where))
+
+
+def row_of_cuts(start, stop, size, space, margin):
+    length = stop - start - 2 * margin
+    count = int((length + space) / (size + space) + 1e-6)
+    if count < 1:
+        return []
+    used = count * size + (count - 1) * space
+    first = start + margin + snap_down((length - used) / 2)
+    return [(first + k * (size + space), first + k * (size + space) + size) for k in range(count)]
+
+
+def contacts(canvas, x0, y0, x1, y1, margin_x, margin_y):
+    columns = row_of_cuts(x0, x1, CONTACT_UM, CONTACT_SPACE_UM, margin_x)
+    rows = row_of_cuts(y0, y1, CONTACT_UM, CONTACT_SPACE_UM, margin_y)
+    if len(columns) > 4 and len(rows) > 4:
+        columns = row_of_cuts(x0, x1, CONTACT_UM, rules["Cnt.b1"], margin_x)
+    for left, right in columns:
+        for bottom, top in rows:
+            canvas.rect("Cont", left, bottom, right, top)
+    return columns, rows
+
+
+@dataclass
+class Row:
+    w: float
+    l: float
+    gates: list
+    strips: list
+    strip_bottom: float
+    strip_top: float
+    diffusion_bottom: float
+    diffusion_top: float
+    activ: tuple
+    heads: dict = field(default_factory=dict)
+
+    def head_metal(self, gate, side):
+        return self.heads[(gate, side)]
+
+
+def check_nmos(w, l, fingers):
+    check_grid("w", w)
+    check_grid("l", l)
+    check_minimum("w", w, NMOS_MIN_W_UM, "Act.a", "(sg13_lv_nmos minimum W)")
+    check_minimum("l", l, NMOS_MIN_L_UM, "Gat.a1", "(sg13_lv_nmos minimum L)")
+    if int(fingers) != fingers or fingers < 1:
+        raise RuleError(f"fingers = {fingers} must be a whole number of at least 1")
+
+
+# heads: "top", "bottom" or "both" for each gate, the channel from y 0 to w
+def nmos_row(canvas, w, l, heads, x0=0.0):
+    check_nmos(w, l, len(heads))
+    if set(heads) - {"top", "bottom", "both"}:
+        raise RuleError(f"heads = {sorted(set(heads))} holds a side that is not top, bottom or both")
+    narrow = w < TAP_MIN_UM - 1e-9
+
+    # narrow fingers widen the diffusion around each contact, kept Gat.d off the gate
+    gap = rules["Cnt.c"] + rules["Gat.d"] if narrow else rules["Cnt.f"]
+    if narrow:
+        bottom = snap_down((w - TAP_MIN_UM) / 2)
+        diffusion = (bottom, bottom + TAP_MIN_UM)
+    else:
+        diffusion = (0.0, w)
+
+    # fingers along x
+    cuts = [x0 + rules["Cnt.c"]]
+    gates = []
+    for _ in heads:
+        left = cuts[-1] + CONTACT_UM + gap
+        gates.append((left, left + l))
+        cuts.append(left + l + gap)
+    right = cuts[-1] + CONTACT_UM + rules["Cnt.c"]
+
+    # diffusion
+    canvas.rect("Activ", x0, 0.0, right, w)
+    if narrow:
+        edges = [x0] + [edge for left, right_edge in gates for edge in (left - rules["Gat.d"], right_edge + rules["Gat.d"])] + [right]
+        for k in range(0, len(edges), 2):
+            canvas.rect("Activ", edges[k], diffusion[0], edges[k + 1], diffusion[1])
+
+    # contacts and metal1 on every diffusion
+    rows = row_of_cuts(diffusion[0], diffusion[1], CONTACT_UM, CONTACT_SPACE_UM, rules["Cnt.c"])
+    strip_bottom = diffusion[0] + rules["Cnt.c"] - rules["M1.c1"]
+    strip_top = diffusion[1] - rules["Cnt.c"] + rules["M1.c1"]
+    shortfall = snap_up(rules["M1.d"] / STRIP_UM) - (strip_top - strip_bottom)
+    if shortfall > 0:
+        if all(side == "top" for side in heads):
+            strip_bottom -= shortfall
+        elif all(side == "bottom" for side in heads):
+            strip_top += shortfall
+        else:
+            raise RuleError(f"w = {w} um leaves diffusion metal under the area of SG13G2 Layout Rules, rule M1.d, with gate heads on both sides")
+    strips = []
+    for cut in cuts:
+        for low, high in rows:
+            canvas.rect("Cont", cut, low, cut + CONTACT_UM, high)
+        margin = (STRIP_UM - CONTACT_UM) / 2
+        strip = (cut - margin, cut + CONTACT_UM + margin)
+        canvas.rect("Metal1", strip[0], strip_bottom, strip[1], strip_top)
+        strips.append(strip)
+
+    # gates and their contacted heads
+    pad_width = max(l, CONTACT_UM + 2 * rules["Cnt.d"])
+    head_low = max(strip_top + rules["M1.b"] + rules["M1.c1"], diffusion[1] + rules["Cnt.e"], diffusion[1] + rules["Gat.d"] + rules["Cnt.d"])
+    head_high = min(strip_bottom - rules["M1.b"] - rules["M1.c1"], diffusion[0] - rules["Cnt.e"], diffusion[0] - rules["Gat.d"] - rules["Cnt.d"])
+    row = Row(w, l, gates, strips, strip_bottom, strip_top, diffusion[0], diffusion[1], (x0, min(0.0, diffusion[0]), right, max(w, diffusion[1])))
+    for number, ((left, right_edge), side) in enumerate(zip(gates, heads)):
+        low, high = -rules["Gat.c"], w + rules["Gat.c"]
+        pad_left = left - snap_down((pad_width - l) / 2)
+        columns = row_of_cuts(pad_left, pad_left + pad_width, CONTACT_UM, CONTACT_SPACE_UM, rules["Cnt.d"])
+        for place in ("top", "bottom"):
+            if side not in (place, "both"):
+                continue
+            cut = (head_low, head_low + CONTACT_UM) if place == "top" else (head_high - CONTACT_UM, head_high)
+            canvas.rect("GatPoly", pad_left, cut[0] - rules["Cnt.d"], pad_left + pad_width, cut[1] + rules["Cnt.d"])
+            for column in columns:
+                canvas.rect("Cont", column[0], cut[0], column[1], cut[1])
+            metal = (columns[0][0] - rules["M1.c1"], cut[0] - rules["M1.c1"], columns[-1][1] + rules["M1.c1"], cut[1] + rules["M1.c1"])
+            canvas.rect("Metal1", *metal)
+            row.heads[(number, place)] = metal
+            if place == "top":
+                high = cut[1] + rules["Cnt.d"]
+            else:
+                low = cut[0] - rules["Cnt.d"]
+        canvas.rect("GatPoly", left, low, right_edge, high)
+    return row
+
+
+def nmos(layout, w, l, fingers=1, name=None):
+    check_nmos(w, l, fingers)
+    cell = layout.create_cell(name or f"nmos_w{nm(w)}_l{nm(l)}_f{fingers}")
+    canvas = Canvas(cell)
+    row = nmos_row(canvas, w, l, ["top"] * fingers)
+
+    # one metal1 bar over the gate heads
+    first, last = row.head_metal(0, "top"), row.head_metal(fingers - 1, "top")
+    width = last[2] - first[0]
+    height = max(first[3] - first[1], snap_up(rules["M1.d"] / width))
+    canvas.rect("Metal1", first[0], first[1], last[2], first[1] + height)
+    return cell
+
+
+def check_tap(name, width):
+    check_grid(name, width)
+    check_minimum(name, width, TAP_MIN_UM, "Cnt.a and Cnt.c", "(one contact with its diffusion enclosure)")
+
+
+def ptap(canvas, x0, y0, x1, y1):
+    for value, label in ((x0, "x0"), (y0, "y0"), (x1, "x1"), (y1, "y1")):
+        check_grid(label, value)
+    check_tap("tap width", x1 - x0)
+    check_tap("tap height", y1 - y0)
+    enclosure = rules["pSD.c1"]
+    area = (x1 - x0 + 2 * enclosure) * (y1 - y0 + 2 * enclosure)
+    if area < rules["pSD.k"] - 1e-9:
+        raise RuleError(f"tap pSD area {area:.4f} um2 is under {rules['pSD.k']} um2 (SG13G2 Layout Rules, rule pSD.k)")
+    canvas.rect("Activ", x0, y0, x1, y1)
+    canvas.rect("pSD", x0 - enclosure, y0 - enclosure, x1 + enclosure, y1 + enclosure)
+    contacts(canvas, x0, y0, x1, y1, rules["Cnt.c"], rules["Cnt.c"])
+    canvas.rect("Metal1", x0, y0, x1, y1)
+
+
+def check_ring_box(x0, y0, x1, y1):
+    for value, label in ((x0, "box x0"), (y0, "box y0"), (x1, "box x1"), (y1, "box y1")):
+        check_grid(label, value)
+    hole = 2 * rules["pSD.c1"]
+    for label, size in (("box width", x1 - x0), ("box height", y1 - y0)):
+        check_minimum(label, size, rules["pSD.b"] + hole, "pSD.b", "(the pSD notch inside the ring)")
+    area = (x1 - x0 - hole) * (y1 - y0 - hole)
+    if area < rules["pSD.l"] - 1e-9:
+        raise RuleError(f"box leaves a pSD hole of {area:.4f} um2 inside the ring, under {rules['pSD.l']} um2 (SG13G2 Layout Rules, rule pSD.l)")
+
+
+def ptap_ring(canvas, x0, y0, x1, y1, width):
+    check_tap("width", width)
+    check_ring_box(x0, y0, x1, y1)
+    outer = db.Box(nm(x0 - width), nm(y0 - width), nm(x1 + width), nm(y1 + width))
+    inner = db.Box(nm(x0), nm(y0), nm(x1), nm(y1))
+    frame = db.Region(outer) - db.Region(inner)
+    enclosure = nm(rules["pSD.c1"])
+    canvas.region("Activ", frame)
+    canvas.region("pSD", db.Region(outer.enlarged(enclosure, enclosure)) - db.Region(inner.enlarged(-enclosure, -enclosure)))
+    canvas.region("Metal1", frame)
+
+    # contacts on the centre line, the bars across the corners
+    margin = snap_down((width - CONTACT_UM) / 2)
+    for low in (y0 - width, y1):
+        for left, right in row_of_cuts(x0 - width, x1 + width, CONTACT_UM, CONTACT_SPACE_UM, rules["Cnt.c"]):
+            canvas.rect("Cont", left, low + margin, right, low + margin + CONTACT_UM)
+    clearance = CONTACT_SPACE_UM - margin
+    for left in (x0 - width, x1):
+        for low, high in row_of_cuts(y0, y1, CONTACT_UM, CONTACT_SPACE_UM, clearance):
+            canvas.rect("Cont", left + margin, low, left + margin + CONTACT_UM, high)
+    return frame
+
+
+def via_stack(canvas, x0, y0, x1, y1, bottom=1, top=5):
+    if not 1 <= bottom < top <= 5:
+        raise RuleError(f"via stack from Metal{bottom} to Metal{top} is not within Metal1 to Metal5")
+    for value, label in ((x0, "x0"), (y0, "y0"), (x1, "x1"), (y1, "y1")):
+        check_grid(label, value)
+    for label, size in (("box width", x1 - x0), ("box height", y1 - y0)):
+        check_minimum(label, size, rules["V1.a"] + 2 * rules["V1.c1"], f"V{bottom}.a and V{bottom}.c1", "(one via with its endcap enclosure)")
+    area = (x1 - x0) * (y1 - y0)
+    rule = f"M{max(bottom, 2)}.d"
+    if area < rules[rule] - 1e-9:
+        raise RuleError(f"box area {area:.4f} um2 is under {rules[rule]} um2 (SG13G2 Layout Rules, rule {rule})")
+
+    for metal in range(bottom, top + 1):
+        canvas.rect(f"Metal{metal}", x0, y0, x1, y1)
+    for via in range(bottom, top):
+        name = f"V{via}"
+        margin = rules[f"{name}.c1"]
+        columns = row_of_cuts(x0, x1, VIA_UM, rules[f"{name}.b"], margin)
+        rows = row_of_cuts(y0, y1, VIA_UM, rules[f"{name}.b"], margin)
+        if len(columns) > 3 and len(rows) > 3:
+            columns = row_of_cuts(x0, x1, VIA_UM, rules[f"{name}.b1"], margin)
+        for left, right in columns:
+            for low, high in rows:
+                canvas.rect(f"Via{via}", left, low, right, high)

@@ -1,0 +1,205 @@
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import klayout.db as db
+import klayout.rdb as rdb
+import pytest
+
+from pelac.devices import Canvas, new_layout, nmos, via_stack
+from pelac.primitives.guard_ring import guard_ring
+from pelac.primitives.pair import PAIR_MIN_W_UM, PINS, diffusion_nets, pair, roles
+from pelac.technology import RuleError, layer
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def region(cell, name):
+    return db.Region(cell.begin_shapes_rec(cell.layout().layer(*layer(name))))
+
+
+def labels(cell, metal):
+    found = {}
+    for purpose in ("text", "pin"):
+        for shape in cell.shapes(cell.layout().layer(*layer(f"{metal}.{purpose}"))).each():
+            if shape.is_text():
+                found.setdefault(shape.text_string, set()).add(purpose)
+    return found
+
+
+# pair limits
+
+def test_pair_at_minimum():
+    layout = new_layout()
+    cell = pair(layout, PAIR_MIN_W_UM, 0.13, 4, dummies=1)
+    gates = region(cell, "GatPoly") & region(cell, "Activ")
+    assert gates.count() == 2 * 4 + 2
+
+
+def test_pair_minimum_width_is_on_grid():
+    assert PAIR_MIN_W_UM == pytest.approx(1.15)
+
+
+@pytest.mark.parametrize(
+    "w, l, fingers, dummies, rule",
+    [
+        (PAIR_MIN_W_UM - 0.005, 0.13, 4, 1, "M2.a, M2.b and V1.c1"),
+        (2.0, 0.125, 4, 1, "Gat.a1"),
+        (2.0, 0.13, 4, 0, "dummies = 0"),
+        (2.0, 0.13, 6, 1, "fingers = 6 is no multiple of 4"),
+        (2.0, 0.13, 2, 1, "fingers = 2 is no multiple of 4"),
+        (2.003, 0.13, 4, 1, "Offgrid"),
+        (2.0, 0.133, 4, 1, "Offgrid"),
+    ],
+)
+def test_pair_refuses(w, l, fingers, dummies, rule):
+    with pytest.raises(RuleError, match=rule):
+        pair(new_layout(), w, l, fingers, dummies=dummies)
+
+
+def test_pair_refusal_is_a_value_error():
+    with pytest.raises(ValueError):
+        pair(new_layout(), 0.1, 0.13, 4)
+
+
+# pair structure
+
+def test_pattern_is_common_centroid():
+    for fingers in (4, 8, 16):
+        order = roles(fingers, 2)
+        places = {side: [k for k, role in enumerate(order) if role == side] for side in "AB"}
+        assert len(places["A"]) == len(places["B"]) == fingers
+        assert sum(places["A"]) == sum(places["B"])
+        assert order[:2] == order[-2:] == ["dummy", "dummy"]
+
+
+def test_drains_alternate_with_sources():
+    nets = diffusion_nets(4, 1)
+    assert nets == ["S", "S", "DA", "S", "DB", "S", "DB", "S", "DA", "S", "S"]
+
+
+def test_pair_labels_every_port_on_metal():
+    layout = new_layout()
+    cell = pair(layout, 2.0, 0.13, 4, dummies=1)
+    found = labels(cell, "Metal1") | labels(cell, "Metal2")
+    assert set(found) == set(PINS)
+    assert all(purposes == {"text", "pin"} for purposes in found.values())
+
+
+def test_pair_drains_see_the_same_wiring():
+    layout = new_layout()
+    cell = pair(layout, 5.0, 0.13, 16)
+    rails = {}
+    for shape in cell.shapes(cell.layout().layer(*layer("Metal2.pin"))).each():
+        if shape.is_box():
+            rails[shape.box.center().y] = shape.box
+    vias = region(cell, "Via1")
+    ordered = [rails[y] for y in sorted(rails)]
+    bottom, source, top = ordered
+    assert bottom.width() == top.width() and bottom.height() == top.height()
+    assert source.center().y * 2 == pytest.approx(bottom.center().y + top.center().y, abs=5)
+    assert vias.interacting(db.Region(bottom)).count() == vias.interacting(db.Region(top)).count()
+    texts = {shape.text_string: shape.text_pos for shape in cell.shapes(cell.layout().layer(*layer("Metal1.text"))).each()}
+    pins = [shape.box for shape in cell.shapes(cell.layout().layer(*layer("Metal1.pin"))).each() if shape.is_box()]
+    gates = [next(box for box in pins if box.contains(texts[name])) for name in ("GA", "GB")]
+    assert gates[0].width() == gates[1].width() and gates[0].left == gates[1].left
+
+
+def test_pair_ties_are_one_closed_ring():
+    layout = new_layout()
+    cell = pair(layout, 2.0, 1.0, 4, dummies=1)
+    taps = region(cell, "Activ") & region(cell, "pSD")
+    assert taps.merged().count() == 1
+    assert taps.merged().holes().count() == 1
+
+
+# guard ring limits
+
+def test_guard_ring_at_minimum():
+    layout = new_layout()
+    cell = guard_ring(layout, (0, 0, 0.37, 0.87), width=0.30)
+    ring = region(cell, "Activ").merged()
+    assert ring.count() == 1 and ring.holes().count() == 1
+    assert region(cell, "Cont").count() >= 4
+    assert labels(cell, "Metal1") == {"VSS": {"text", "pin"}}
+
+
+@pytest.mark.parametrize(
+    "box, width, rule",
+    [
+        ((0, 0, 2, 2), 0.295, "Cnt.a and Cnt.c"),
+        ((0, 0, 0.365, 2), 0.30, "pSD.b"),
+        ((0, 0, 2, 0.365), 0.30, "pSD.b"),
+        ((0, 0, 0.37, 0.865), 0.30, "pSD.l"),
+        ((0, 0, 0.865, 0.37), 0.30, "pSD.l"),
+        ((0.001, 0, 2, 2), 0.30, "Offgrid"),
+        ((0, 0, 2, 2), 0.302, "Offgrid"),
+    ],
+)
+def test_guard_ring_refuses(box, width, rule):
+    with pytest.raises(RuleError, match=rule):
+        guard_ring(new_layout(), box, width=width)
+
+
+def test_guard_ring_names_its_net():
+    layout = new_layout()
+    cell = guard_ring(layout, db.DBox(0, 0, 3, 3), name="ring", net="VSUB")
+    assert set(labels(cell, "Metal1")) == {"VSUB"}
+
+
+def test_guard_ring_contacts_every_side():
+    layout = new_layout()
+    cell = guard_ring(layout, (0, 0, 4, 4), width=0.5)
+    contacts = region(cell, "Cont")
+    for side in (db.Box(-500, 0, 0, 4000), db.Box(4000, 0, 4500, 4000), db.Box(0, -500, 4000, 0), db.Box(0, 4000, 4000, 4500)):
+        assert not (contacts & db.Region(side)).is_empty()
+
+
+# proof cells
+
+def test_proof_cells_write_one_top_cell_each(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "design/primitives/proof_cells.py"), str(tmp_path)],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    for name in ("pair_classc", "pair_long", "pair_ring"):
+        layout = db.Layout()
+        layout.read(str(tmp_path / f"{name}.gds"))
+        assert [cell.name for cell in layout.top_cells()] == [name]
+        assert layout.cells() == 1
+
+
+# kit DRC on the smallest shapes
+
+def minimum_shapes(path):
+    layout = new_layout()
+    top = layout.create_cell("minimum")
+    device = nmos(layout, 0.15, 0.13)
+    ring = guard_ring(layout, (0, 0, 0.37, 0.87), width=0.30, name="minimum_ring")
+    top.insert(db.CellInstArray(device.cell_index(), db.Trans()))
+    top.insert(db.CellInstArray(ring.cell_index(), db.Trans(db.Vector(3000, 0))))
+    via_stack(Canvas(top), 6.0, 0, 6.29, 0.50)
+    layout.write(str(path))
+
+
+def test_kit_drc_passes_minimum_device_and_ring(tmp_path):
+    python = os.environ.get("PYTHON_EXE")
+    assert python and Path(python).is_file(), "PYTHON_EXE does not name the interpreter for the kit's DRC"
+    deck = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
+    assert deck.is_file(), f"the kit's DRC {deck} is missing"
+    gds = tmp_path / "minimum.gds"
+    minimum_shapes(gds)
+    start = time.monotonic()
+    result = subprocess.run([python, str(deck), f"--path={gds}", "--topcell=minimum", f"--run_dir={tmp_path / 'drc'}",
+                             "--run_mode=deep", "--no_density"], capture_output=True, text=True, timeout=120)
+    assert time.monotonic() - start < 90
+    reports = list((tmp_path / "drc").glob("*.lyrdb"))
+    assert len(reports) == 1, result.stdout[-2000:] + result.stderr[-2000:]
+    database = rdb.ReportDatabase("")
+    database.load(str(reports[0]))
+    categories = [category.name() for category in database.each_category()]
+    assert "M1.b" in categories and "Act.a" in categories and "LU.b" in categories
+    violations = {category.name(): category.num_items() for category in database.each_category() if category.num_items()}
+    assert violations == {}
+    assert "No DRC violations" in result.stdout + result.stderr
