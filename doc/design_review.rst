@@ -92,3 +92,55 @@ Lesser points
    * - The noise bench sets the OTA's in-loop operating point before .noise
      - the noise bench on the aac cell
      - open
+
+Second review
+-------------
+
+A second reading of the plan raised three cases. Each was run as the shortest simulation
+that shows it, at tt, 27 °C and 1.2 V, with the decks in ``studies/review2`` (``make`` in
+that folder), and all three hold for the plan. Each is kept as a row of
+``signoff/phase_shifter.toml``, which stays pending until the part it judges is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 44 18
+
+   * - case
+     - failing case
+     - rule for the part
+     - row and state
+   * - R-1
+     - The detector's zero-signal level does not follow V_REF, so a higher set point
+       r·V_REF gives a smaller swing. In ``vref_polarity.sp`` the single-ended peak is
+       0.282, 0.200 and 0.118 V at 600, 700 and 800 mV.
+     - The detector's level is derived from V_REF too, so the swing rises in proportion.
+       The gain from V_REF to the OTA's input then falls to about 0.157, and the detector,
+       OTA and divider together must stay under about 9.4 nV/√Hz at the OTA's input (the
+       plan's 8, 20 and 10 nV/√Hz read 153 nV/√Hz at V_REF), unless the detector's slope
+       or a gain ahead of the OTA is raised.
+     - ``vref_proportion`` at tt, and the noise row; open until the aac cell
+   * - R-2
+     - Equal RC ramps overlap on the step from code 31 to 32. In ``msb_step.sp`` the array
+       reaches 40.5 LSB and stays above 32.5 LSB for 74 ns. Biasing the switches for
+       half turn-on at VDD/2 removes the peak but leaves a dip to 28.0 LSB for 162 ns,
+       because a bit's capacitance against its gate is not symmetric about its half point.
+       While the ramps overlap the array's conductance rises from 0.9 mS to about 8.5 mS,
+       several times a tank side's loss.
+     - The phase through a one-LSB step must stay within 5° of the span of the two codes,
+       about three LSB near mid code. Equal ramps on a binary array do not give that. The best cure found is
+       three unary MSB groups of 8 LSB, so the step from 31 to 32 swaps 7 LSB for 8 (a dip
+       of 0.64 LSB and a peak conductance of 2.1 mS in the study); its decoder's cost in a
+       transient step must be measured against the CI budget. The step bench adds the
+       steps 31 to 32 and 32 to 31, about 2 µs a corner point.
+     - ``lsb_step_phase`` and ``lsb_step_overshoot``; open until the switched array and
+       the step bench
+   * - R-3
+     - INP drives the device whose drain is OUTN, so the output rises with the input and the
+       block does not invert. In ``output_polarity.sp`` the phase at resonance is −3.8°,
+       +50.1° with 0.8 times the resonant C and −65.6° with 1.25 times. The plan's 180°
+       offset is wrong, and a phase taken relative to code 0 cannot see it.
+     - The block is stated as non-inverting. The phase bench prints the absolute phase of
+       codes 0 and 63 as well as the range, the Verilog-A test checks the absolute phase of
+       one code near resonance, and the datasheet gives it.
+     - ``phase_centre`` (the mean of the absolute phases of codes 0 and 63 within ±45°);
+       open until the phase bench

@@ -34,4 +34,5 @@ in `signoff/pending`.
 | `design/phase_shifter/` | the block |
 | `signoff/` | configurations, the copy of the locked limits, the pending list |
 | `tests/` | pytest; `cases/` for inputs the project writes, `fixtures/` for files from elsewhere, `faults/` for planted patches |
+| `studies/` | short ngspice studies behind the design review |
 | `doc/` | design review and reference manual |
