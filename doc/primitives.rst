@@ -96,8 +96,8 @@ Proof cells
 beside it. ``signoff run signoff/primitives.toml`` signs them off (the kit's KLayout DRC,
 Magic and Netgen LVS, Magic extraction with capacitance only), and ``make klayout-lvs``
 matches each in the kit's KLayout LVS. The figures below are from that signoff run, the
-drain capacitance at the tt corner from its bench ``pair_match`` (an ac run at 2.4 GHz
-with the gates at 0.5 V and the drains at 1.2 V).
+drain and gate capacitances at the tt corner from its bench ``pair_match`` (an ac run at
+2.4 GHz with the gates at 0.5 V, the sources at 0 V and the drains at 1.2 V).
 
 .. list-table::
    :header-rows: 1
@@ -108,27 +108,31 @@ with the gates at 0.5 V and the drains at 1.2 V).
      - area (µm²)
      - wiring (fF)
      - drain capacitance a side (fF)
+     - gate capacitance a side (fF)
    * - pair_classc
      - 2 × 16 fingers of 5 µm at 0.13 µm, two dummies at each end
      - 19.74 × 6.94
      - 137.0
      - 50.5
      - 67.4
+     - 98.6
    * - pair_long
      - 2 × 4 fingers of 2 µm at 1 µm, one dummy at each end
      - 15.18 × 3.94
      - 59.8
      - 18.4
      - 9.63
+     - 68.2
    * - pair_ring
      - pair_classc's pair inside a guard ring on VSS
      - 21.40 × 8.60
      - 184.0
      - 50.6
      - 67.4
+     - 98.6
 
-The two drains of each pair differ by less than 0.002 % in that run, against the 1 % of
-the project's own rows.
+In that run the two drains of each pair differ by less than 0.002 % and the two gates by
+less than 0.07 %, against the 1 % of the project's own rows.
 
 The kit's KLayout LVS reads MOS devices only from M lines, while ngspice needs the kit's
 sg13_lv_nmos as a subcircuit call. ``pelac.lvs`` therefore gives the deck a copy of the
