@@ -1,5 +1,6 @@
 pair proof cells, drain and gate capacitance of each side at 2.4 GHz
 
+* signoff supplies the models, temperature, {vdd} and the cells, so the deck does not run alone
 * each side is measured in its own copy, so one ac run gives all
 VDD vdd 0 {vdd}
 VG g 0 0.5

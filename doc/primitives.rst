@@ -2,12 +2,25 @@ Primitives
 ==========
 
 Every Pelac primitive is a Python function that takes sizes in µm and returns a
-klayout.db cell with its ports labelled on metal (a pin shape and a text on the pin and
-text layers). Layer numbers are read from the kit's layer properties under
-``$PDK_ROOT/ihp-sg13g2`` at run time, and every size is checked against the SG13G2 Layout
-Rules before anything is drawn. A size that a rule forbids raises ``RuleError`` (a
+``Drawn`` pair: the klayout.db cell and its ports. Sizes carry the kit's names and meaning,
+so ``w`` is the total width of ``ng`` fingers (``w=80 ng=16`` draws sixteen fingers of
+5 µm, as ``w=80u ng=16`` does on the kit's symbol). Each port maps a name to a ``Port`` of
+layer and box (a ``DBox`` in µm, in the cell's own coordinates), and every port is drawn as
+a pin shape with its text on the pin and text purposes. A level above connects to the box
+after moving it by the instance's placement.
+
+A layout holds one cell for one set of sizes. A second call with the same sizes returns
+the first cell and its ports, because the sizes and ports are kept in the cell's meta
+information (which is not written to GDS). A ``name`` that is already a cell of other
+sizes, or a second name for sizes already drawn, is refused.
+
+Layer numbers are read from the kit's layer properties under ``$PDK_ROOT/ihp-sg13g2`` at
+run time, and every size is checked against the SG13G2 Layout Rules and the kit's device
+limits before anything is drawn. A size that a rule forbids raises ``RuleError`` (a
 ``ValueError``) whose message names the parameter and the rule, so a cell that would fail
-DRC is never returned.
+DRC is never returned. The rules in ``pelac.technology`` are typed from the SG13G2 Layout
+Rules, and ``kit_differences()`` compares each with the kit's PCell technology parameters,
+so a test fails when the kit changes.
 
 Devices
 -------
@@ -17,77 +30,144 @@ the fingers sharing their diffusions and every diffusion contacted and strapped 
 Metal1. nSD is not drawn because the kit's LVS excludes it from MOS recognition. Fingers
 narrower than 0.30 µm get a widened diffusion at each contact. It also draws ptap
 substrate ties and rings (Activ, pSD, Cont, Metal1) and via stacks from Metal1 up to
-Metal5.
+Metal5. ``nmos(layout, w, l, ng=1, name=None)`` returns a cell without pins.
 
 .. list-table::
    :header-rows: 1
 
    * - generator
      - parameter
-     - smallest accepted
+     - accepted
      - rule
    * - every generator
      - any coordinate or size
      - 5 nm grid
      - Offgrid
    * - ``nmos``
-     - ``w`` (a finger)
-     - 0.15 µm
-     - Act.a
+     - ``w / ng`` (a finger)
+     - 0.15 to 10 µm
+     - Act.a, the kit's nmos_maxW
    * - ``nmos``
      - ``l``
-     - 0.13 µm
-     - Gat.a1
+     - 0.13 to 10 µm
+     - Gat.a1, the kit's nmos_maxL
+   * - ``nmos``
+     - ``ng``
+     - 1 to 100
+     - the kit's nmos_maxNG
    * - ``ptap``
      - width and height
-     - 0.30 µm
+     - from 0.30 µm
      - Cnt.a and Cnt.c
    * - ``via_stack``
      - box side
-     - 0.29 µm
-     - V1.a and V1.c1
+     - from 0.29 µm
+     - Vn.a and Vn.c1 of the lowest via
 
 Pair
 ----
 
-``pelac.primitives.pair.pair(layout, w, l, fingers, dummies=2, name=None)`` draws a
-matched pair of sg13_lv_nmos devices in one row. Each side has ``fingers`` fingers of
-width ``w``, placed as two-finger units in the order ABBA, so both sides share one
-centroid. ``dummies`` dummy fingers close each end of the row, with their gates on VSS
-and both diffusions on S. A closed ptap ring around the row ties the body to VSS.
+``pelac.primitives.pair.pair(layout, w, l, ng, dummies=2, name=None)`` draws a matched
+pair of sg13_lv_nmos devices in one row. Each side has ``ng`` fingers and a total width of
+``w``, placed as two-finger units in the order ABBA, so both sides share one centroid.
+``dummies`` dummy fingers of the same width close each end of the row, with their gates on
+VSS and both diffusions on S. A closed ptap ring around the row ties the body to VSS. The
+default name is ``pair_w{w}_l{l}_ng{ng}_d{dummies}`` with sizes in nm.
+
+The row reads from left to right as follows. Each unit shares its drain between its two
+gates, and neighbouring units share a source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - place in the row
+     - gates
+     - diffusions
+   * - left end
+     - ``dummies`` dummies
+     - S
+   * - unit 1
+     - A, A
+     - S, DA, S
+   * - unit 2
+     - B, B
+     - S, DB, S
+   * - unit 3
+     - B, B
+     - S, DB, S
+   * - unit 4
+     - A, A
+     - S, DA, S
+   * - units 5 on
+     - ABBA again, ``ng / 2`` units in all
+     - as above
+   * - right end
+     - ``dummies`` dummies
+     - S
+
+The ports lie in this order from the bottom of the cell to its top.
 
 .. list-table::
    :header-rows: 1
 
    * - port
      - layer
-     - net
-   * - DA, DB
-     - Metal2 rail over the fingers, DA above and DB below S
-     - drains
+     - where
+   * - (VSS)
+     - Metal1
+     - bottom side of the tie ring, not a pin
+   * - GB
+     - Metal1
+     - rail over the bottom gate heads, inside the tie ring
+   * - DB
+     - Metal2
+     - lowest rail over the fingers
    * - S
-     - Metal2 rail in the middle
-     - common source
-   * - GA, GB
-     - Metal1 rail over the gate heads, GA on top and GB below
-     - gates
+     - Metal2
+     - middle rail over the fingers
+   * - DA
+     - Metal2
+     - highest rail over the fingers
+   * - GA
+     - Metal1
+     - rail over the top gate heads, inside the tie ring
    * - VSS
-     - Metal1, the tie ring
-     - body and dummy gates
+     - Metal1
+     - top side of the tie ring
 
-``fingers`` must be a multiple of 4, ``dummies`` at least 1, and ``w`` at least 1.15 µm,
+``ng`` must be a multiple of 4, ``dummies`` at least 1, and ``w / ng`` at least 1.15 µm,
 which three Metal2 rails over the fingers need (M2.a, M2.b and V1.c1). A level above
 reaches GA and GB inside the tie ring with Via1.
 
 Guard ring
 ----------
 
-``pelac.primitives.guard_ring.guard_ring(layout, box, width=0.30, name="guard_ring",
-net="VSS")`` draws a closed ptap ring of the given width around ``box``
-(x0, y0, x1, y1 or a ``DBox``), contacted on all four sides and strapped in Metal1, with
-one pin on its top side. The width must hold one contact with its enclosure (Cnt.a and
-Cnt.c), the box must leave a pSD notch of at least 0.31 µm (pSD.b) and a pSD hole of at
-least 0.25 µm² (pSD.l).
+``pelac.primitives.guard_ring.guard_ring(layout, inner_x, inner_y, width=0.30, net="VSS",
+name=None)`` draws a closed ptap ring of the given width around an opening of
+``inner_x`` by ``inner_y``, whose lower left corner is the cell's origin. It is contacted
+on all four sides and strapped in Metal1, with one pin, named ``net``, on its top side. The
+width must hold one contact with its enclosure (Cnt.a and Cnt.c), and the opening must
+leave a pSD notch of at least 0.31 µm (pSD.b) and a pSD hole of at least 0.25 µm² (pSD.l).
+
+Adding a primitive
+------------------
+
+A new primitive takes these parts.
+
+* A module under ``pelac/primitives/`` whose function takes sizes under the kit's names,
+  checks each lower and upper limit before drawing, asks ``reuse`` for a cell of the same
+  sizes, draws its pins with ``Canvas.pin`` and returns ``keep(cell, ...)``. A rule it
+  needs goes into ``pelac.technology`` under its name in the SG13G2 Layout Rules, with its
+  kit key in ``kit_differences``.
+* A proof cell in ``design/primitives/proof_cells.py`` and its schematic beside it, written
+  from the circuit and not from the layout.
+* The cell in ``[library]`` of ``signoff/primitives.toml``, where signoff runs DRC, LVS and
+  extraction and ``make klayout-lvs`` runs the kit's KLayout LVS.
+* A bench in ``benches/`` with its rows, where the primitive promises a figure such as a
+  match.
+* Tests: each limit at the limit and one grid step past it, the ports against the pins,
+  one cell for one set of sizes.
+* A line in README's table and a section here, and its row taken off ``signoff/pending``.
 
 Proof cells
 -----------
@@ -110,28 +190,28 @@ drain and gate capacitances at the tt corner from its bench ``pair_match`` (an a
      - drain capacitance a side (fF)
      - gate capacitance a side (fF)
    * - pair_classc
-     - 2 × 16 fingers of 5 µm at 0.13 µm, two dummies at each end
+     - ``w`` = 80 µm and ``ng`` = 16 a side at ``l`` = 0.13 µm, two dummies at each end
      - 19.74 × 6.94
      - 137.0
      - 50.5
      - 67.4
      - 98.6
    * - pair_long
-     - 2 × 4 fingers of 2 µm at 1 µm, one dummy at each end
+     - ``w`` = 8 µm and ``ng`` = 4 a side at ``l`` = 1 µm, one dummy at each end
      - 15.18 × 3.94
      - 59.8
      - 18.4
      - 9.63
      - 68.2
    * - pair_ring
-     - pair_classc's pair inside a guard ring on VSS
+     - pair_classc's pair inside a guard ring on VSS, the two rings joined by a 1 µm Metal1 strap across the top
      - 21.40 × 8.60
      - 184.0
      - 50.6
      - 67.4
      - 98.6
 
-In that run the two drains of each pair differ by less than 0.002 % and the two gates by
+In that run the two drains of each pair differ by less than 0.004 % and the two gates by
 less than 0.07 %, against the 1 % of the project's own rows.
 
 The kit's KLayout LVS reads MOS devices only from M lines, while ngspice needs the kit's

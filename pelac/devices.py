@@ -1,15 +1,24 @@
 from dataclasses import dataclass, field
+from typing import NamedTuple
 
 import klayout.db as db
 
 from pelac.technology import (
+    CONTACT_ARRAY_ROWS,
     DBU_UM,
+    GRID_UM,
+    NMOS_MAX_FINGER_W_UM,
+    NMOS_MAX_L_UM,
+    NMOS_MAX_NG,
+    NMOS_MIN_FINGER_W_UM,
     NMOS_MIN_L_UM,
-    NMOS_MIN_W_UM,
+    VIA_ARRAY_ROWS,
     RuleError,
     check_grid,
+    check_maximum,
     check_minimum,
     layer,
+    on_grid,
     rules,
     snap_down,
     snap_up,
@@ -33,6 +42,39 @@ def new_layout():
     return layout
 
 
+class Port(NamedTuple):
+    layer: str
+    box: db.DBox
+
+
+class Drawn(NamedTuple):
+    cell: db.Cell
+    ports: dict
+
+
+META = "pelac"
+
+
+def reuse(layout, generator, sizes, name):
+    # one cell for one set of sizes; sizes and ports live in the cell's meta info,
+    # which is not written to GDS
+    for cell in layout.each_cell():
+        info = cell.meta_info_value(META)
+        if info and info["generator"] == generator and info["sizes"] == sizes:
+            if cell.name != name:
+                raise RuleError(f"name = {name} asks for a second cell of the sizes of {cell.name}; one cell is kept for one set of sizes")
+            return Drawn(cell, {text: Port(metal, db.DBox(*box)) for text, (metal, box) in info["ports"].items()})
+    if layout.has_cell(name):
+        raise RuleError(f"name = {name} is already a cell of other sizes in this layout")
+    return None
+
+
+def keep(cell, generator, sizes, ports):
+    boxes = {text: [port.layer, [port.box.left, port.box.bottom, port.box.right, port.box.top]] for text, port in ports.items()}
+    cell.add_meta_info(db.LayoutMetaInfo(META, {"generator": generator, "sizes": sizes, "ports": boxes}, None, False))
+    return Drawn(cell, ports)
+
+
 class Canvas:
     def __init__(self, cell):
         self.cell = cell
@@ -53,10 +95,11 @@ class Canvas:
 
     def pin(self, metal, x0, y0, x1, y1, text):
         # the kit's KLayout LVS reads the text purpose, Magic takes the pin purpose as a port
-        self.rect(f"{metal}.pin", x0, y0, x1, y1)
-        where = db.Trans(nm((x0 + x1) / 2), nm((y0 + y1) / 2))
+        box = self.rect(f"{metal}.pin", x0, y0, x1, y1)
+        where = db.Trans(box.center().x, box.center().y)
         for purpose in ("pin", "text"):
             self.cell.shapes(self.index(f"{metal}.{purpose}")).insert(db.Text(text, where))
+        return Port(metal, box.to_dtype(DBU_UM))
 
 
 def row_of_cuts(start, stop, size, space, margin):
@@ -72,7 +115,7 @@ def row_of_cuts(start, stop, size, space, margin):
 def contacts(canvas, x0, y0, x1, y1, margin_x, margin_y):
     columns = row_of_cuts(x0, x1, CONTACT_UM, CONTACT_SPACE_UM, margin_x)
     rows = row_of_cuts(y0, y1, CONTACT_UM, CONTACT_SPACE_UM, margin_y)
-    if len(columns) > 4 and len(rows) > 4:
+    if len(columns) > CONTACT_ARRAY_ROWS and len(rows) > CONTACT_ARRAY_ROWS:
         columns = row_of_cuts(x0, x1, CONTACT_UM, rules["Cnt.b1"], margin_x)
     for left, right in columns:
         for bottom, top in rows:
@@ -82,7 +125,7 @@ def contacts(canvas, x0, y0, x1, y1, margin_x, margin_y):
 
 @dataclass
 class Row:
-    w: float
+    finger_w: float
     l: float
     gates: list
     strips: list
@@ -97,20 +140,44 @@ class Row:
         return self.heads[(gate, side)]
 
 
-def check_nmos(w, l, fingers):
-    check_grid("w", w)
+def check_ng(ng):
+    if int(ng) != ng or ng < 1:
+        raise RuleError(f"ng = {ng} must be a whole number of at least 1")
+    if ng > NMOS_MAX_NG:
+        raise RuleError(f"ng = {ng} is over {NMOS_MAX_NG}, the kit's largest sg13_lv_nmos finger count (nmos_maxNG)")
+
+
+def check_finger(finger_w, l, name="w"):
+    check_grid(name, finger_w)
     check_grid("l", l)
-    check_minimum("w", w, NMOS_MIN_W_UM, "Act.a", "(sg13_lv_nmos minimum W)")
+    check_minimum(name, finger_w, NMOS_MIN_FINGER_W_UM, "Act.a", "(sg13_lv_nmos minimum finger width)")
+    check_maximum(name, finger_w, NMOS_MAX_FINGER_W_UM, "the kit's largest sg13_lv_nmos finger width (nmos_maxW)")
     check_minimum("l", l, NMOS_MIN_L_UM, "Gat.a1", "(sg13_lv_nmos minimum L)")
-    if int(fingers) != fingers or fingers < 1:
-        raise RuleError(f"fingers = {fingers} must be a whole number of at least 1")
+    check_maximum("l", l, NMOS_MAX_L_UM, "the kit's largest sg13_lv_nmos L (nmos_maxL)")
 
 
-# heads: "top", "bottom" or "both" for each gate, the channel from y 0 to w
-def nmos_row(canvas, w, l, heads, x0=0.0):
-    check_nmos(w, l, len(heads))
+# w is the total width of ng fingers, as the kit's devices and symbols give it
+def finger_width(w, ng):
+    check_ng(ng)
+    check_grid("w", w)
+    finger = w / ng
+    if not on_grid(finger):
+        raise RuleError(f"w = {w} um over ng = {ng} gives fingers of {finger:.6g} um, off the {GRID_UM} um grid (SG13G2 Layout Rules, rule Offgrid)")
+    return round(finger, 6)
+
+
+def check_nmos(w, l, ng):
+    finger = finger_width(w, ng)
+    check_finger(finger, l, "w / ng" if ng > 1 else "w")
+    return finger
+
+
+# heads: "top", "bottom" or "both" for each gate, the channel from y 0 to finger_w
+def nmos_row(canvas, finger_w, l, heads, x0=0.0):
+    check_finger(finger_w, l, "finger_w")
     if set(heads) - {"top", "bottom", "both"}:
         raise RuleError(f"heads = {sorted(set(heads))} holds a side that is not top, bottom or both")
+    w = finger_w
     narrow = w < TAP_MIN_UM - 1e-9
 
     # narrow fingers widen the diffusion around each contact, kept Gat.d off the gate
@@ -148,7 +215,7 @@ def nmos_row(canvas, w, l, heads, x0=0.0):
         elif all(side == "bottom" for side in heads):
             strip_top += shortfall
         else:
-            raise RuleError(f"w = {w} um leaves diffusion metal under the area of SG13G2 Layout Rules, rule M1.d, with gate heads on both sides")
+            raise RuleError(f"finger_w = {w} um leaves diffusion metal under the area of SG13G2 Layout Rules, rule M1.d, with gate heads on both sides")
     strips = []
     for cut in cuts:
         for low, high in rows:
@@ -185,18 +252,23 @@ def nmos_row(canvas, w, l, heads, x0=0.0):
     return row
 
 
-def nmos(layout, w, l, fingers=1, name=None):
-    check_nmos(w, l, fingers)
-    cell = layout.create_cell(name or f"nmos_w{nm(w)}_l{nm(l)}_f{fingers}")
+def nmos(layout, w, l, ng=1, name=None):
+    finger = check_nmos(w, l, ng)
+    name = name or f"nmos_w{nm(w)}_l{nm(l)}_ng{ng}"
+    sizes = {"w": w, "l": l, "ng": ng}
+    drawn = reuse(layout, "nmos", sizes, name)
+    if drawn:
+        return drawn.cell
+    cell = layout.create_cell(name)
     canvas = Canvas(cell)
-    row = nmos_row(canvas, w, l, ["top"] * fingers)
+    row = nmos_row(canvas, finger, l, ["top"] * ng)
 
     # one metal1 bar over the gate heads
-    first, last = row.head_metal(0, "top"), row.head_metal(fingers - 1, "top")
+    first, last = row.head_metal(0, "top"), row.head_metal(ng - 1, "top")
     width = last[2] - first[0]
     height = max(first[3] - first[1], snap_up(rules["M1.d"] / width))
     canvas.rect("Metal1", first[0], first[1], last[2], first[1] + height)
-    return cell
+    return keep(cell, "nmos", sizes, {}).cell
 
 
 def check_tap(name, width):
@@ -219,15 +291,17 @@ def ptap(canvas, x0, y0, x1, y1):
     canvas.rect("Metal1", x0, y0, x1, y1)
 
 
-def check_ring_box(x0, y0, x1, y1):
+def check_ring_box(x0, y0, x1, y1, names=("box width", "box height")):
+    for label, size in zip(names, (x1 - x0, y1 - y0)):
+        check_grid(label, size)
     for value, label in ((x0, "box x0"), (y0, "box y0"), (x1, "box x1"), (y1, "box y1")):
         check_grid(label, value)
     hole = 2 * rules["pSD.c1"]
-    for label, size in (("box width", x1 - x0), ("box height", y1 - y0)):
+    for label, size in zip(names, (x1 - x0, y1 - y0)):
         check_minimum(label, size, rules["pSD.b"] + hole, "pSD.b", "(the pSD notch inside the ring)")
     area = (x1 - x0 - hole) * (y1 - y0 - hole)
     if area < rules["pSD.l"] - 1e-9:
-        raise RuleError(f"box leaves a pSD hole of {area:.4f} um2 inside the ring, under {rules['pSD.l']} um2 (SG13G2 Layout Rules, rule pSD.l)")
+        raise RuleError(f"{names[0]} and {names[1]} leave a pSD hole of {area:.4f} um2 inside the ring, under {rules['pSD.l']} um2 (SG13G2 Layout Rules, rule pSD.l)")
 
 
 def ptap_ring(canvas, x0, y0, x1, y1, width):
@@ -258,10 +332,11 @@ def via_stack(canvas, x0, y0, x1, y1, bottom=1, top=5):
         raise RuleError(f"via stack from Metal{bottom} to Metal{top} is not within Metal1 to Metal5")
     for value, label in ((x0, "x0"), (y0, "y0"), (x1, "x1"), (y1, "y1")):
         check_grid(label, value)
+    cut = f"V{bottom}"
     for label, size in (("box width", x1 - x0), ("box height", y1 - y0)):
-        check_minimum(label, size, rules["V1.a"] + 2 * rules["V1.c1"], f"V{bottom}.a and V{bottom}.c1", "(one via with its endcap enclosure)")
+        check_minimum(label, size, rules[f"{cut}.a"] + 2 * rules[f"{cut}.c1"], f"{cut}.a and {cut}.c1", "(one via with its endcap enclosure)")
     area = (x1 - x0) * (y1 - y0)
-    rule = f"M{max(bottom, 2)}.d"
+    rule = max((f"M{metal}.d" for metal in range(bottom, top + 1)), key=lambda name: rules[name])
     if area < rules[rule] - 1e-9:
         raise RuleError(f"box area {area:.4f} um2 is under {rules[rule]} um2 (SG13G2 Layout Rules, rule {rule})")
 
@@ -269,11 +344,11 @@ def via_stack(canvas, x0, y0, x1, y1, bottom=1, top=5):
         canvas.rect(f"Metal{metal}", x0, y0, x1, y1)
     for via in range(bottom, top):
         name = f"V{via}"
-        margin = rules[f"{name}.c1"]
-        columns = row_of_cuts(x0, x1, VIA_UM, rules[f"{name}.b"], margin)
-        rows = row_of_cuts(y0, y1, VIA_UM, rules[f"{name}.b"], margin)
-        if len(columns) > 3 and len(rows) > 3:
-            columns = row_of_cuts(x0, x1, VIA_UM, rules[f"{name}.b1"], margin)
+        margin = max(rules[f"{name}.c1"], rules[f"M{via + 1}.c1"])
+        columns = row_of_cuts(x0, x1, rules[f"{name}.a"], rules[f"{name}.b"], margin)
+        rows = row_of_cuts(y0, y1, rules[f"{name}.a"], rules[f"{name}.b"], margin)
+        if len(columns) > VIA_ARRAY_ROWS and len(rows) > VIA_ARRAY_ROWS:
+            columns = row_of_cuts(x0, x1, rules[f"{name}.a"], rules[f"{name}.b1"], margin)
         for left, right in columns:
             for low, high in rows:
                 canvas.rect(f"Via{via}", left, low, right, high)

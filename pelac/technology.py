@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import re
@@ -58,21 +59,12 @@ class RuleError(ValueError):
 # SG13G2 Layout Rules, in um (areas in um2)
 rules = {
     "Act.a": 0.15,
-    "Act.b": 0.21,
-    "Act.c": 0.23,
-    "Act.d": 0.122,
-    "Act.e": 0.15,
-    "Gat.a": 0.13,
     "Gat.a1": 0.13,
-    "Gat.b": 0.18,
     "Gat.c": 0.18,
     "Gat.d": 0.07,
-    "Gat.e": 0.09,
-    "pSD.a": 0.31,
     "pSD.b": 0.31,
     "pSD.c1": 0.03,
     "pSD.d": 0.18,
-    "pSD.j": 0.30,
     "pSD.k": 0.25,
     "pSD.l": 0.25,
     "Cnt.a": 0.16,
@@ -82,43 +74,39 @@ rules = {
     "Cnt.d": 0.07,
     "Cnt.e": 0.14,
     "Cnt.f": 0.11,
-    "Cnt.g2": 0.09,
-    "M1.a": 0.16,
     "M1.b": 0.18,
-    "M1.c": 0.0,
     "M1.c1": 0.05,
     "M1.d": 0.09,
     "M1.e": 0.22,
-    "V1.a": 0.19,
-    "V1.b": 0.22,
-    "V1.b1": 0.29,
-    "V1.c": 0.01,
-    "V1.c1": 0.05,
-    "LU.b": 20.0,
+    "M2.a": 0.20,
+    "M2.b": 0.21,
+    "M2.c": 0.005,
+    "M2.e": 0.24,
 }
-
-# metal2 to metal5 and the vias below them
 for number in range(2, 6):
-    rules[f"M{number}.a"] = 0.20
-    rules[f"M{number}.b"] = 0.21
-    rules[f"M{number}.c"] = 0.005
     rules[f"M{number}.c1"] = 0.05
     rules[f"M{number}.d"] = 0.144
-    rules[f"M{number}.e"] = 0.24
-for number in range(2, 5):
+for number in range(1, 5):
     rules[f"V{number}.a"] = 0.19
     rules[f"V{number}.b"] = 0.22
     rules[f"V{number}.b1"] = 0.29
-    rules[f"V{number}.c"] = 0.005
     rules[f"V{number}.c1"] = 0.05
+rules["V1.c"] = 0.01
+
+# Cnt.b1 and Vn.b1 hold in arrays of more than this many rows and columns
+CONTACT_ARRAY_ROWS = 4
+VIA_ARRAY_ROWS = 3
 
 # the wide-line spacings M1.e and Mn.e apply past these widths
 WIDE_METAL1_UM = 0.30
 WIDE_METAL_UM = 0.39
 
-# sg13_lv_nmos limits, from Act.a and Gat.a1
-NMOS_MIN_W_UM = rules["Act.a"]
+# sg13_lv_nmos limits: the lower ones are Act.a and Gat.a1, the upper ones the kit's
+NMOS_MIN_FINGER_W_UM = rules["Act.a"]
 NMOS_MIN_L_UM = rules["Gat.a1"]
+NMOS_MAX_FINGER_W_UM = 10.0
+NMOS_MAX_L_UM = 10.0
+NMOS_MAX_NG = 100
 
 
 def on_grid(value):
@@ -142,3 +130,78 @@ def check_minimum(name, value, minimum, rule, what=""):
     if value < minimum - 1e-9:
         detail = f" {what}" if what else ""
         raise RuleError(f"{name} = {value:.3f} um is under {minimum:.3f} um{detail} (SG13G2 Layout Rules, rule {rule})")
+
+
+def check_maximum(name, value, maximum, what):
+    if value > maximum + 1e-9:
+        raise RuleError(f"{name} = {value:.3f} um is over {maximum:.3f} um, {what}")
+
+
+# kit technology file
+
+def tech_parameters_file():
+    return kit_root() / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
+
+
+def tech_parameters(path=None):
+    path = Path(path) if path else tech_parameters_file()
+    if not path.is_file():
+        raise TechnologyError(f"technology file {path} is missing")
+    try:
+        tech = json.loads(path.read_text())
+    except ValueError as error:
+        raise TechnologyError(f"technology file {path} is not JSON: {error}") from None
+    if not isinstance(tech, dict) or not isinstance(tech.get("techParams"), dict):
+        raise TechnologyError(f"technology file {path} has no techParams")
+    return tech["techParams"]
+
+
+# suffixed kit values are in metres; bare ones are already um or counts
+SI_SUFFIX_UM = {"f": 1e-9, "p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3}
+
+
+def kit_number(value):
+    if isinstance(value, bool) or not isinstance(value, (int, float, str)):
+        raise ValueError(f"{value!r} is not a number")
+    if isinstance(value, str) and value[-1:] in SI_SUFFIX_UM:
+        return float(value[:-1]) * SI_SUFFIX_UM[value[-1]]
+    return float(value)
+
+
+def kit_key(name):
+    name = re.sub(r"^M[2-5]\.", "Mn.", name)
+    name = re.sub(r"^V[2-4]\.", "Vn.", name)
+    return name.replace(".", "_")
+
+
+def kit_differences(path=None):
+    parameters = tech_parameters(path)
+    pairs = [(name, value, kit_key(name)) for name, value in rules.items()]
+    pairs += [
+        ("GRID_UM", GRID_UM, "grid"),
+        ("WIDE_METAL1_UM", WIDE_METAL1_UM, "M1_e_w"),
+        ("WIDE_METAL_UM", WIDE_METAL_UM, "Mn_e_w"),
+        ("CONTACT_ARRAY_ROWS", CONTACT_ARRAY_ROWS, "Cnt_b1_nr"),
+        ("VIA_ARRAY_ROWS", VIA_ARRAY_ROWS, "V1_b1_nr"),
+        ("VIA_ARRAY_ROWS", VIA_ARRAY_ROWS, "Vn_b1_nr"),
+        ("NMOS_MIN_FINGER_W_UM", NMOS_MIN_FINGER_W_UM, "nmos_minW"),
+        ("NMOS_MIN_L_UM", NMOS_MIN_L_UM, "nmos_minL"),
+        # xschem's fet_drc holds nmos_maxW against w/ng, so it bounds one finger
+        ("NMOS_MAX_FINGER_W_UM", NMOS_MAX_FINGER_W_UM, "nmos_maxW"),
+        ("NMOS_MAX_L_UM", NMOS_MAX_L_UM, "nmos_maxL"),
+        ("NMOS_MAX_NG", NMOS_MAX_NG, "nmos_maxNG"),
+    ]
+
+    differences = []
+    for name, value, key in pairs:
+        if key not in parameters:
+            differences.append(f"{name} = {value:g}, kit has no {key}")
+            continue
+        try:
+            kit_value = kit_number(parameters[key])
+        except ValueError:
+            differences.append(f"{name} = {value:g}, kit {key} = {parameters[key]!r} does not parse")
+            continue
+        if not math.isclose(value, kit_value, abs_tol=1e-9):
+            differences.append(f"{name} = {value:g}, kit {key} = {kit_value:g}")
+    return differences

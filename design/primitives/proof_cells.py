@@ -3,37 +3,36 @@ from pathlib import Path
 
 import klayout.db as db
 
-from pelac.devices import TAP_MIN_UM, Canvas, new_layout
+from pelac.devices import Canvas, new_layout
 from pelac.primitives.guard_ring import guard_ring
 from pelac.primitives.pair import pair
-from pelac.technology import rules, snap_down
+from pelac.technology import snap_down
 
 RING_MARGIN_UM = 0.5
+STRAP_UM = 1.0
 
 
 def pair_classc(layout):
-    return pair(layout, w=5.0, l=0.13, fingers=16, dummies=2, name="pair_classc")
+    return pair(layout, w=80.0, l=0.13, ng=16, dummies=2, name="pair_classc").cell
 
 
 def pair_long(layout):
-    return pair(layout, w=2.0, l=1.0, fingers=4, dummies=1, name="pair_long")
+    return pair(layout, w=8.0, l=1.0, ng=4, dummies=1, name="pair_long").cell
 
 
 def pair_ring(layout):
-    inner = pair(layout, w=5.0, l=0.13, fingers=16, dummies=2, name="pair_ring_pair")
+    inner, inner_ports = pair(layout, w=80.0, l=0.13, ng=16, dummies=2, name="pair_ring_pair")
     box = inner.dbbox().enlarged(RING_MARGIN_UM, RING_MARGIN_UM)
-    ring = guard_ring(layout, box, name="pair_ring_guard", net="VSS")
+    ring, ring_ports = guard_ring(layout, round(box.width(), 6), round(box.height(), 6), net="VSS", name="pair_ring_guard")
     top = layout.create_cell("pair_ring")
-    top.insert(db.CellInstArray(inner.cell_index(), db.Trans()))
-    top.insert(db.CellInstArray(ring.cell_index(), db.Trans()))
+    top.insert(db.DCellInstArray(inner.cell_index(), db.DTrans()))
+    top.insert(db.DCellInstArray(ring.cell_index(), db.DTrans(box.left, box.bottom)))
 
-    # join the pair's ties to the ring in metal1 on both sides, into the ties past their pSD
-    inner_box = inner.dbbox()
-    reach = rules["pSD.c1"] + TAP_MIN_UM / 2
-    middle = snap_down((inner_box.bottom + inner_box.top) / 2)
-    canvas = Canvas(top)
-    for left, right in ((box.left, inner_box.left + reach), (inner_box.right - reach, box.right)):
-        canvas.rect("Metal1", left, middle - 0.5, right, middle + 0.5)
+    # the pair's tie ring to the guard ring, across the gap above
+    tie = inner_ports["VSS"].box
+    guard = ring_ports["VSS"].box.moved(box.left, box.bottom)
+    middle = snap_down(tie.center().x)
+    Canvas(top).rect("Metal1", middle - STRAP_UM / 2, tie.bottom, middle + STRAP_UM / 2, guard.top)
     return top
 
 

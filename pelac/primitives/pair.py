@@ -3,8 +3,11 @@ from pelac.devices import (
     VIA_UM,
     Canvas,
     check_nmos,
+    keep,
+    nm,
     nmos_row,
     ptap_ring,
+    reuse,
     row_of_cuts,
 )
 from pelac.technology import WIDE_METAL_UM, RuleError, check_minimum, rules, snap_down
@@ -14,26 +17,27 @@ PINS = ("DA", "DB", "GA", "GB", "S", "VSS")
 
 # three metal2 rails over the fingers, each one via high, between the vias' metal1 endcaps
 RAIL_MIN_UM = max(rules["M2.a"], VIA_UM + 2 * rules["M2.c"])
-PAIR_MIN_W_UM = round(3 * RAIL_MIN_UM + 2 * rules["M2.b"] + 2 * (rules["V1.c1"] - rules["M2.c"]) + 2 * (rules["Cnt.c"] - rules["M1.c1"]), 6)
+PAIR_MIN_FINGER_W_UM = round(3 * RAIL_MIN_UM + 2 * rules["M2.b"] + 2 * (rules["V1.c1"] - rules["M2.c"]) + 2 * (rules["Cnt.c"] - rules["M1.c1"]), 6)
 
 
-def check_pair(w, l, fingers, dummies):
-    check_nmos(w, l, fingers)
-    check_minimum("w", w, PAIR_MIN_W_UM, "M2.a, M2.b and V1.c1", "(three Metal2 rails over the fingers)")
+def check_pair(w, l, ng, dummies):
+    if int(ng) == ng and ng % 4:
+        raise RuleError(f"ng = {ng} is no multiple of 4; the {PATTERN} common-centroid pattern places two-finger units")
+    finger = check_nmos(w, l, ng)
+    check_minimum("w / ng", finger, PAIR_MIN_FINGER_W_UM, "M2.a, M2.b and V1.c1", "(three Metal2 rails over the fingers)")
     if int(dummies) != dummies or dummies < 1:
         raise RuleError(f"dummies = {dummies} is under 1 a side; each end of the row needs a dummy finger for matching")
-    if fingers % 4:
-        raise RuleError(f"fingers = {fingers} is no multiple of 4; the {PATTERN} common-centroid pattern places two-finger units")
+    return finger
 
 
-def roles(fingers, dummies):
-    units = [PATTERN[k % len(PATTERN)] for k in range(fingers)]
+def roles(ng, dummies):
+    units = [PATTERN[k % len(PATTERN)] for k in range(ng)]
     return ["dummy"] * dummies + [unit for unit in units for _ in range(2)] + ["dummy"] * dummies
 
 
-def diffusion_nets(fingers, dummies):
-    nets = ["S"] * (2 * fingers + 2 * dummies + 1)
-    for unit in range(fingers):
+def diffusion_nets(ng, dummies):
+    nets = ["S"] * (2 * ng + 2 * dummies + 1)
+    for unit in range(ng):
         nets[dummies + 2 * unit + 1] = "D" + PATTERN[unit % len(PATTERN)]
     return nets
 
@@ -49,16 +53,23 @@ def rails(bottom, top):
     return {"DB": (bottom, bottom + height), "S": (middle, middle + height), "DA": (top - height, top)}
 
 
-def pair(layout, w, l, fingers, dummies=2, name=None):
-    check_pair(w, l, fingers, dummies)
-    cell = layout.create_cell(name or f"pair_w{round(w * 1000)}_l{round(l * 1000)}_f{fingers}_d{dummies}")
+# w and ng are each side's total width and finger count; a dummy is one finger
+def pair(layout, w, l, ng, dummies=2, name=None):
+    finger = check_pair(w, l, ng, dummies)
+    name = name or f"pair_w{nm(w)}_l{nm(l)}_ng{ng}_d{dummies}"
+    sizes = {"w": w, "l": l, "ng": ng, "dummies": dummies}
+    drawn = reuse(layout, "pair", sizes, name)
+    if drawn:
+        return drawn
+    cell = layout.create_cell(name)
     canvas = Canvas(cell)
+    ports = {}
 
     # the row: dummies, ABBA units, dummies
-    gate_roles = roles(fingers, dummies)
+    gate_roles = roles(ng, dummies)
     heads = ["both" if role == "dummy" else "top" if role == "A" else "bottom" for role in gate_roles]
-    row = nmos_row(canvas, w, l, heads)
-    nets = diffusion_nets(fingers, dummies)
+    row = nmos_row(canvas, finger, l, heads)
+    nets = diffusion_nets(ng, dummies)
 
     # drains and sources on metal2 rails, DA above and DB below the common source
     low = row.strip_bottom + rules["V1.c1"] - rules["M2.c"]
@@ -68,7 +79,7 @@ def pair(layout, w, l, fingers, dummies=2, name=None):
     right = row.strips[-1][1] + (rules["M2.c1"] - rules["V1.c"])
     for net, (bottom, top) in tracks.items():
         canvas.rect("Metal2", left, bottom, right, top)
-        canvas.pin("Metal2", left, bottom, right, top, net)
+        ports[net] = canvas.pin("Metal2", left, bottom, right, top, net)
         cuts = row_of_cuts(bottom, top, VIA_UM, rules["V1.b"], rules["M2.c"])
         for strip, strip_net in zip(row.strips, nets):
             if strip_net == net:
@@ -82,7 +93,7 @@ def pair(layout, w, l, fingers, dummies=2, name=None):
         pad = next(row.head_metal(number, side) for number, one in enumerate(gate_roles) if one == role)
         box = (row.head_metal(first, "top")[0], pad[1], row.head_metal(last, "top")[2], pad[3])
         canvas.rect("Metal1", *box)
-        canvas.pin("Metal1", *box, "G" + role)
+        ports["G" + role] = canvas.pin("Metal1", *box, "G" + role)
 
     # body ties around the row
     top_pad = row.head_metal(0, "top")
@@ -93,7 +104,7 @@ def pair(layout, w, l, fingers, dummies=2, name=None):
     ring_bottom = min(bottom_pad[1] - rules["M1.e"], bottom_pad[1] + rules["M1.c1"] - rules["Cnt.d"] - rules["Gat.d"])
     width = TAP_MIN_UM
     ptap_ring(canvas, ring_left, ring_bottom, ring_right, ring_top, width)
-    canvas.pin("Metal1", ring_left - width, ring_top, ring_right + width, ring_top + width, "VSS")
+    ports["VSS"] = canvas.pin("Metal1", ring_left - width, ring_top, ring_right + width, ring_top + width, "VSS")
 
     # dummy gates to the ties
     for group in (range(dummies), range(len(gate_roles) - dummies, len(gate_roles))):
@@ -102,4 +113,4 @@ def pair(layout, w, l, fingers, dummies=2, name=None):
         lower = (row.head_metal(first, "bottom"), row.head_metal(last, "bottom"))
         canvas.rect("Metal1", upper[0][0], upper[0][1], upper[1][2], ring_top + width / 2)
         canvas.rect("Metal1", lower[0][0], ring_bottom - width / 2, lower[1][2], lower[0][3])
-    return cell
+    return keep(cell, "pair", sizes, ports)

@@ -11,6 +11,11 @@ balanced PA.
 | `pelac.primitives.pair` | a matched, interdigitated sg13_lv_nmos pair with dummies at both ends |
 | `pelac.primitives.guard_ring` | a closed, contacted ptap ring in Metal1 |
 
+Sizes are given in µm under the kit's names: `w` is the total width of `ng` fingers, as in
+the kit's devices and xschem symbols. Each primitive returns its cell and its ports (name to
+layer and box), and draws one cell for one set of sizes in a layout. doc/primitives.rst is
+the reference.
+
 ## Tools
 
 The machine must have ngspice, xschem, Magic, Netgen, KLayout, the ihp-sg13g2 kit under
@@ -18,6 +23,11 @@ The machine must have ngspice, xschem, Magic, Netgen, KLayout, the ihp-sg13g2 ki
 LVS and extraction and judges every row of the specification. Only a run whose last line
 is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed
 in `signoff/pending`.
+
+`PYTHON_EXE` names a Python interpreter that has the `klayout` module. The kit's KLayout
+DRC and LVS scripts (`run_drc.py`, `run_lvs.py`) run under it, from `make klayout-lvs` and
+from the tests. `make` exports `/opt/eda/bin/python3` unless the environment sets it, and
+`.ci/run` does the same.
 
 ## Commands
 
