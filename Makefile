@@ -3,9 +3,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all venv gds klayout-lvs signoff test clean
+.PHONY: all venv gds centroid klayout-lvs signoff test clean
 
-all: gds klayout-lvs signoff
+all: gds centroid klayout-lvs signoff
 
 venv: $(VENV)/installed
 
@@ -16,6 +16,10 @@ $(VENV)/installed: pyproject.toml
 
 gds: venv
 	$(PY) design/primitives/proof_cells.py build/gds
+
+centroid: gds
+	$(PY) -m pelac.centroid build/gds/cap_array3.gds cap_array3
+	$(PY) -m pelac.centroid build/gds/cap_array6.gds cap_array6
 
 klayout-lvs: gds
 	$(PY) -m pelac.lvs --config signoff/primitives.toml

@@ -67,11 +67,26 @@ Findings
    * - DR-13
      - 6 nH cannot meet both the phase range and the supply current
      - the sizing module's low-Q case against an ngspice tank run within 10 %, and the phase and supply current rows
-     - open
+     - sizing met (below); the phase and supply current rows open
    * - DR-14
      - Short windows cannot judge the settling rows
      - the step post script's case of a slow loop, which must report the window's length
      - open
+
+Tank sizing of DR-13
+--------------------
+
+``pelac.sizing`` sizes the tank at 7.5 nH with a spiral Q of 8 at 27 °C (the low end of the
+plan), a 4 kΩ differential shunt for the detector's bias resistors (R-7) and the low-Q case
+of the plan. It gives a capacitance ratio of 1.843 and an LSB of 10.87 fF a side, for
+exactly 95° at the worse capacitor corner (cap_bcs). The ``tank`` bench of
+``signoff/primitives.toml`` runs the half tank in ngspice on the extracted 6-bit array at
+every corner and at 125 °C, and the signoff run of that configuration for this record gave
+95.03° at cap_bcs and 125 °C (row ``tank_range_low_q``), with C_min, C_max, the LSB and the
+range within 0.13 % of the sizing (rows ``sizing_*``). The chapter Tank sizing of the manual gives the figures.
+The spiral is not built yet, so L and Q are the plan's and not a model's, and the switches
+of the array are ideal, so the switch loss that the 5° margin is kept for is not in these
+runs.
 
 Lesser points
 -------------
@@ -144,3 +159,86 @@ that folder), and all three hold for the plan. Each is kept as a row of
        one code near resonance, and the datasheet gives it.
      - ``phase_centre`` (the mean of the absolute phases of codes 0 and 63 within ±45°);
        open until the phase bench
+
+Review of the revised plan
+--------------------------
+
+Seven more cases came from later readings of the plan and from hand calculation, and R-10
+from a cost probe of an extracted proof cell. The plan has been changed for each, but no run
+of the project's has checked any of them yet, so all seven are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 29 26 8
+
+   * - finding
+     - failing case
+     - change to the plan
+     - closed by
+     - state
+   * - R-4
+     - The budget of 195 core-minutes (23 of them for the LSB steps) takes about
+       100 minutes of wall time on a 2-core machine, while CI must end within 60.
+     - signoff runs its simulations in parallel over the cores, and the budget is counted
+       for 8 cores and for 2. For 2 cores the extracted block must cost no more than about
+       18 s a simulated µs. This replaces the 180 core-minutes of DR-4.
+     - a block issue recording the cost of a simulated µs of the extracted block and the
+       wall time of a whole CI run
+     - open
+   * - R-5
+     - At ff, −40 °C and the resonant code the loop crosses over near 15 MHz. An input pair
+       with 4000 µm² of PMOS gate adds 10 to 20 pF to V_FB beside the 2 pF of C_FB, which
+       pulls the V_FB pole down to 6 to 11 MHz and leaves a phase margin of 21 to 36°.
+     - The loop's poles are placed with the pair's capacitance included, either with V_FB
+       as the dominant pole or with the crossover well below it. The extra current and
+       simulation time are carried in the current and CI budgets.
+     - the loop sizing's UGF and phase margin at the lowest and the highest loop gain,
+       compared with ngspice, and the step bench
+     - open
+   * - R-6
+     - The noise budget was not drawn up at 125 °C, where the detector's shot noise alone is
+       5.6 nV/√Hz at a bleed of 20 µA, and it left out the replica and the drain bias
+       resistors. With every source counted the noise is about 65 to 75 nV/√Hz at V_REF,
+       over the 60 nV/√Hz of the row.
+     - The budget is taken at 125 °C with every source listed, 9.0 nV/√Hz in total at the
+       OTA's input with a bleed of about 30 µA. The detector's slope s is raised toward 0.8
+       before anything else.
+     - the ``noise`` row at every corner point, with the .noise contributions by device
+       recorded at 125 °C
+     - open
+   * - R-7
+     - A drain bias resistor of 2 kΩ on each side, seen through 66 Ω of coupling
+       reactance, shunts the tank with about 4 kΩ differential. The low-Q phase range drops
+       from 97° to 91°, and the worst code's tail current rises to about 2.08 mA.
+     - R_b is chosen together with I_B and s, and its load is included in the low-Q tank
+       model and in the current budget.
+     - the core's open-loop study with the detector's load in place, and the
+       ``phase_range`` row
+     - open
+   * - R-8
+     - Near the centre code one LSB is 2 to 4° of phase, so the binary cure's dip of 2.5
+       to 3 LSB reads 6 to 12° against the 5° of ``lsb_step_phase``. The unary cure needs a
+       thermometer decoder of about 28 devices, which would nearly double the cost of a
+       simulated µs if it sat in the block.
+     - The decoder can be a cell of its own, signed off separately and placed ahead of the
+       block. The switched-array study weighs the two cures with the cost of each counted.
+     - the switched-array study with both cures' cost, and the step bench
+     - open
+   * - R-9
+     - The swing is A = (c − r)·V_REF / s, so the spread of s from 0.52 to 0.58 over the
+       corners moves it by +5.8 and −5.2 % against a ±3 % budget line, and by 12.8 % in all
+       once mismatch is added.
+     - Small detector devices, with coupling capacitors several times their node
+       capacitance, bring s to 0.8 or more, which holds the spread to about ±2.4 %.
+     - the detector bench's slope at every corner, and the ``amplitude`` row
+     - open
+   * - R-10
+     - Magic extracts the class-C pair's proof cell finger by finger as 36 devices. A probe
+       took about 0.9 s per device and simulated µs at a time step of T/40, so a block
+       extracted that way would cost several hundred seconds a simulated µs.
+     - The block's own extraction merges each row of fingers into one device of the total
+       width, as the kit's KLayout LVS netlist already does (3 devices for the same pair),
+       and the block is held to about 40 MOS instances.
+     - a block issue recording the device count and the cost of a simulated µs of the
+       first extracted block
+     - open

@@ -32,6 +32,15 @@ narrower than 0.30 µm get a widened diffusion at each contact. It also draws pt
 substrate ties and rings (Activ, pSD, Cont, Metal1) and via stacks from Metal1 up to
 Metal5. ``nmos(layout, w, l, ng=1, name=None)`` returns a cell without pins.
 
+``cap_cmim(layout, w, l, name=None)`` draws a MIM capacitor of ``w`` by ``l``: the MIM
+layer over a Metal5 bottom plate (MIM.c), Vmim cuts of the TopVia1 size and space inside
+MIM.d, and a TopMetal1 patch over them of at least TM1.a. Its ports are PLUS on TopMetal1
+(the top plate, which LVS lists first) and MINUS on Metal5. ``rppd(layout, w, l,
+name=None)`` draws a straight p+ poly resistor (``b`` = 0) with its body under SalBlock and
+PolyRes, pSD and EXTBlock around the poly, and one contact row in each head at exactly
+Rppd.c from the SalBlock. Its ports PLUS and MINUS are on Metal1, and its body terminal is
+the substrate.
+
 .. list-table::
    :header-rows: 1
 
@@ -63,6 +72,22 @@ Metal5. ``nmos(layout, w, l, ng=1, name=None)`` returns a cell without pins.
      - box side
      - from 0.29 µm
      - Vn.a and Vn.c1 of the lowest via
+   * - ``cap_cmim``
+     - ``w`` and ``l``
+     - 1.14 to 1000 µm
+     - MIM.a, the kit's cmim_maxLW
+   * - ``cap_cmim``
+     - ``w`` × ``l``
+     - 1.30 to 5625 µm²
+     - MIM.f and MIM.g
+   * - ``rppd``
+     - ``w``
+     - 0.50 to 1000 µm
+     - Rppd.a, the kit's rppd_maxW
+   * - ``rppd``
+     - ``l``
+     - 0.50 to 1000 µm
+     - Rppd.e, the kit's rppd_maxL
 
 Pair
 ----
@@ -149,6 +174,58 @@ on all four sides and strapped in Metal1, with one pin, named ``net``, on its to
 width must hold one contact with its enclosure (Cnt.a and Cnt.c), and the opening must
 leave a pSD notch of at least 0.31 µm (pSD.b) and a pSD hole of at least 0.25 µm² (pSD.l).
 
+Capacitor array
+---------------
+
+``pelac.primitives.capacitor_array.capacitor_array(layout, weights, w, l=None,
+name=None)`` draws a common-centroid array of cap_cmim units of ``w`` by ``l`` (square when
+``l`` is left out). ``weights`` lists each weight as a count of units, for example
+``[1, 2, 4, 8, 16, 32]`` for a binary array, or ``[1, 2, 4, 8, 8, 8, 8, 8, 8, 8]`` for
+three binary bits and seven unary units of 8. A ring of dummy units surrounds the array.
+
+All units share their top plate, the common node B, through one TopMetal1 sheet, which is
+the tank side. Each unit has its own Metal5 bottom plate, so a weight's wiring runs in
+Metal4 below the plates and faces the TopMetal1 sheet only across the 0.24 µm gaps between
+plates. Every
+unit therefore sees the same surroundings, and the capacitance from B to a weight stays in
+proportion to its count. The dummies have both plates on D, a Metal5 ring tied by TopVia1
+to a TopMetal1 frame.
+
+The units sit in the smallest grid, nearest to square, that holds every unit; a grid with
+an odd weight has an odd number of rows and columns. The centre unit takes the odd weight,
+or is a spare when there is none. All other units are placed in pairs that are
+point-symmetric about the centre, from the centre outwards, each pair to the weight
+furthest behind its share, so every weight's centroid is the array's centre. Units left
+over in a larger grid are spares from B to D. ``python -m pelac.centroid LAYOUT CELL``
+finds each weight's units in the GDS through its wiring and fails when a centroid is more
+than one grid step from the centre of the MIM shapes. ``make`` runs it on both proof cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - where
+   * - B
+     - TopMetal2
+     - strap over the top row, joined to the TopMetal1 sheet with TopVia2
+   * - D
+     - TopMetal1
+     - left side of the dummy frame
+   * - T0 to Tn
+     - Metal3
+     - one bus a weight below the array, pins at the left end, T0 the first weight
+
+Under each column of units one Metal4 track runs for each weight in that column, tapped
+to the plates with two Via4 cuts and to the weight's Metal3 bus with Via3. The units are
+spaced 1.44 µm apart, as two MIM.c enclosures and the wide-metal space M5.e need, and the
+B sheet and the D frame are kept TM1.b apart.
+
+A weight list is refused when it is empty, holds something other than a whole number of
+at least 1, or holds more than one odd weight, because only the centre unit can centre an
+odd weight. A unit is refused under MIM.a or MIM.f or off grid, and a column whose tracks
+do not fit under a unit (M4.a and M4.b) names ``w``.
+
 Adding a primitive
 ------------------
 
@@ -214,8 +291,43 @@ drain and gate capacitances at the tt corner from its bench ``pair_match`` (an a
 In that run the two drains of each pair differ by less than 0.004 % and the two gates by
 less than 0.07 %, against the 1 % of the project's own rows.
 
-The kit's KLayout LVS reads MOS devices only from M lines, while ngspice needs the kit's
-sg13_lv_nmos as a subcircuit call. ``pelac.lvs`` therefore gives the deck a copy of the
-schematic in which the X lines of the kit's four MOS models become M lines. It judges the
+The two capacitor arrays are measured by the bench ``array_weights``: with every top plate
+grounded, an ac run at 2.4 GHz gives each weight's capacitance from B, and each is
+compared with its share of the array's total.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - contents
+     - size (µm)
+     - area (µm²)
+     - wiring (fF)
+     - weights at tt (fF)
+     - largest share error
+   * - cap_array3
+     - weights 1, 2 and 4 of 4 µm units in a 3 × 3 grid, two spares, 16 dummies
+     - 29.64 × 33.22
+     - 984.6
+     - 78.2
+     - 25.25, 50.39, 100.7
+     - 0.27 % (weight 1, ff)
+   * - cap_array6
+     - weights 1 to 32 of 2.685 µm units in a 7 × 9 grid, 36 dummies, the tank's sized LSB
+     - 47.81 × 44.67
+     - 2136.1
+     - 349.2
+     - 11.69, 23.36, 46.74, 93.39, 186.5, 373.2
+     - 0.25 % (weight 1, ff)
+
+The project's rows hold every weight within 1 % of its share at every corner. A unit of
+cap_array6 is 11.69 fF from B, against 11.24 fF of its cap_cmim model, because the
+TopMetal1 sheet also covers the margin of its Metal5 plate.
+
+The kit's KLayout LVS reads devices only from M, C and R lines, while ngspice needs the
+kit's sg13_lv_nmos, cap_cmim and rppd as subcircuit calls. ``pelac.lvs`` therefore gives
+the deck a copy of the schematic in which the X lines of the kit's four MOS models,
+cap_cmim and rppd take those letters. Both LVS tools drop a capacitor whose plates are on
+one net, so the arrays' schematics do not list the dummies. It judges the
 result from the deck's cross-reference alone, because ``run_lvs.py`` exits 0 on a
 mismatch.

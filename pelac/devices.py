@@ -4,6 +4,8 @@ from typing import NamedTuple
 import klayout.db as db
 
 from pelac.technology import (
+    CMIM_MAX_SIDE_UM,
+    CMIM_MIN_SIDE_UM,
     CONTACT_ARRAY_ROWS,
     DBU_UM,
     GRID_UM,
@@ -12,6 +14,10 @@ from pelac.technology import (
     NMOS_MAX_NG,
     NMOS_MIN_FINGER_W_UM,
     NMOS_MIN_L_UM,
+    RPPD_MAX_L_UM,
+    RPPD_MAX_W_UM,
+    RPPD_MIN_L_UM,
+    RPPD_MIN_W_UM,
     VIA_ARRAY_ROWS,
     RuleError,
     check_grid,
@@ -352,3 +358,112 @@ def via_stack(canvas, x0, y0, x1, y1, bottom=1, top=5):
         for left, right in columns:
             for low, high in rows:
                 canvas.rect(f"Via{via}", left, low, right, high)
+
+
+# cap_cmim
+
+VMIM_UM = rules["TV1.a"]
+
+
+def check_cmim(w, l):
+    for name, value in (("w", w), ("l", l)):
+        check_grid(name, value)
+        check_minimum(name, value, CMIM_MIN_SIDE_UM, "MIM.a", "(cap_cmim minimum side)")
+        check_maximum(name, value, CMIM_MAX_SIDE_UM, "the kit's largest cap_cmim side (cmim_maxLW)")
+    area = w * l
+    if area < rules["MIM.f"] - 1e-9:
+        raise RuleError(f"w x l = {area:.4f} um2 is under {rules['MIM.f']} um2 (SG13G2 Layout Rules, rule MIM.f)")
+    if area > rules["MIM.g"] + 1e-9:
+        raise RuleError(f"w x l = {area:.1f} um2 is over {rules['MIM.g']} um2 (SG13G2 Layout Rules, rule MIM.g)")
+
+
+def vmim_array(canvas, x0, y0, x1, y1):
+    columns = row_of_cuts(x0, x1, VMIM_UM, rules["TV1.b"], 0.0)
+    rows = row_of_cuts(y0, y1, VMIM_UM, rules["TV1.b"], 0.0)
+    if not columns or not rows:
+        raise RuleError(f"no Vmim fits in {x1 - x0:.3f} x {y1 - y0:.3f} um (SG13G2 Layout Rules, rules TV1.a and MIM.d)")
+    for left, right in columns:
+        for bottom, top in rows:
+            canvas.rect("Vmim", left, bottom, right, top)
+    return columns[0][0], rows[0][0], columns[-1][1], rows[-1][1]
+
+
+# the MIM and its top vias, lower-left corner at x0, y0
+def mim(canvas, x0, y0, w, l, margin=None):
+    margin = rules["MIM.d"] if margin is None else margin
+    canvas.rect("MIM", x0, y0, x0 + w, y0 + l)
+    return vmim_array(canvas, x0 + margin, y0 + margin, x0 + w - margin, y0 + l - margin)
+
+
+def cap_cmim(layout, w, l, name=None):
+    check_cmim(w, l)
+    name = name or f"cap_cmim_w{nm(w)}_l{nm(l)}"
+    sizes = {"w": w, "l": l}
+    drawn = reuse(layout, "cap_cmim", sizes, name)
+    if drawn:
+        return drawn
+    cell = layout.create_cell(name)
+    canvas = Canvas(cell)
+    vias = mim(canvas, 0.0, 0.0, w, l)
+
+    # top plate patch over the vias, at least TM1.a
+    enclosure = rules["TV1.d"]
+    patch = [vias[0] - enclosure, vias[1] - enclosure, vias[2] + enclosure, vias[3] + enclosure]
+    for low, high, size in ((0, 2, w), (1, 3, l)):
+        short = rules["TM1.a"] - (patch[high] - patch[low])
+        if short > 0:
+            patch[low] -= snap_up(short / 2)
+            patch[high] += snap_up(short / 2)
+    canvas.rect("TopMetal1", *patch)
+    plate = rules["MIM.c"]
+    canvas.rect("Metal5", -plate, -plate, w + plate, l + plate)
+    ports = {
+        "PLUS": canvas.pin("TopMetal1", *patch, "PLUS"),
+        "MINUS": canvas.pin("Metal5", -plate, -plate, w + plate, -plate + 0.3, "MINUS"),
+    }
+    return keep(cell, "cap_cmim", sizes, ports)
+
+
+# rppd
+
+def check_rppd(w, l):
+    check_grid("w", w)
+    check_grid("l", l)
+    check_minimum("w", w, RPPD_MIN_W_UM, "Rppd.a", "(rppd minimum width)")
+    check_maximum("w", w, RPPD_MAX_W_UM, "the kit's largest rppd width (rppd_maxW)")
+    check_minimum("l", l, RPPD_MIN_L_UM, "Rppd.e", "(rppd minimum length)")
+    check_maximum("l", l, RPPD_MAX_L_UM, "the kit's largest rppd length (rppd_maxL)")
+
+
+# one straight body from y 0 to l, PLUS head below it and MINUS head above
+def rppd(layout, w, l, name=None):
+    check_rppd(w, l)
+    name = name or f"rppd_w{nm(w)}_l{nm(l)}"
+    sizes = {"w": w, "l": l}
+    drawn = reuse(layout, "rppd", sizes, name)
+    if drawn:
+        return drawn
+    cell = layout.create_cell(name)
+    canvas = Canvas(cell)
+
+    # body and heads
+    head = rules["Rppd.c"] + CONTACT_UM + rules["Cnt.d"]
+    canvas.rect("GatPoly", 0.0, -head, w, l + head)
+    canvas.rect("PolyRes", 0.0, 0.0, w, l)
+    canvas.rect("SalBlock", -rules["Sal.c"], 0.0, w + rules["Sal.c"], l)
+    implant = rules["Rppd.b"]
+    canvas.rect("pSD", -implant, -head - implant, w + implant, l + head + implant)
+    block = rules["Rppd.d"]
+    canvas.rect("EXTBlock", -block, -head - block, w + block, l + head + block)
+
+    # The kit's DRC holds the contact row at exactly Rppd.c from the salicide block,
+    # so the row is not centred in its head.
+    columns = row_of_cuts(0.0, w, CONTACT_UM, CONTACT_SPACE_UM, rules["Cnt.d"])
+    ports = {}
+    for text, low in (("PLUS", -rules["Rppd.c"] - CONTACT_UM), ("MINUS", l + rules["Rppd.c"])):
+        for left, right in columns:
+            canvas.rect("Cont", left, low, right, low + CONTACT_UM)
+        metal = (rules["Cnt.d"] - rules["M1.c1"], low - rules["M1.c1"], w - rules["Cnt.d"] + rules["M1.c1"], low + CONTACT_UM + rules["M1.c1"])
+        canvas.rect("Metal1", *metal)
+        ports[text] = canvas.pin("Metal1", *metal, text)
+    return keep(cell, "rppd", sizes, ports)

@@ -15,6 +15,7 @@ from pelac.technology import TechnologyError, kit_root
 TIME_OUT_S = 600
 RUN_ROOT = Path("build/klvs")
 KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+KIT_PREFIX = {**{name: "M" for name in KIT_MOS}, "cap_cmim": "C", "rppd": "R"}
 MATCHED = (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning)
 
 
@@ -35,16 +36,16 @@ def deck():
 
 
 def lvs_schematic(text):
-    # The kit's reader makes devices only of M lines. An X line of a kit MOS becomes an
-    # empty subcircuit that simplify purges, so it is written as M, as the kit's xschem
-    # symbols do for LVS.
+    # The kit's reader makes devices only of M, C and R lines. An X line of a kit device
+    # becomes an empty subcircuit that simplify purges, so it is written with the device's
+    # letter, as the kit's xschem symbols do for LVS.
     lines = []
     for line in re.sub(r"\n\+", " ", text).splitlines():
         fields = re.sub(r"\s*=\s*", "=", line).split()
         if fields and fields[0][0] in "xX":
             nodes = [field for field in fields[1:] if "=" not in field]
-            if nodes and nodes[-1].lower() in KIT_MOS:
-                line = "M" + line.lstrip()
+            if nodes and nodes[-1].lower() in KIT_PREFIX:
+                line = KIT_PREFIX[nodes[-1].lower()] + line.lstrip()
         lines.append(line)
     return "\n".join(lines) + "\n"
 

@@ -93,6 +93,16 @@ for number in range(1, 5):
     rules[f"V{number}.c1"] = 0.05
 rules["V1.c"] = 0.01
 
+# rppd body, its salicide block and its marker enclosures
+rules.update({
+    "Rppd.a": 0.50,
+    "Rppd.b": 0.18,
+    "Rppd.c": 0.20,
+    "Rppd.d": 0.18,
+    "Rppd.e": 0.50,
+    "Sal.c": 0.20,
+})
+
 # Cnt.b1 and Vn.b1 hold in arrays of more than this many rows and columns
 CONTACT_ARRAY_ROWS = 4
 VIA_ARRAY_ROWS = 3
@@ -107,6 +117,47 @@ NMOS_MIN_L_UM = rules["Gat.a1"]
 NMOS_MAX_FINGER_W_UM = 10.0
 NMOS_MAX_L_UM = 10.0
 NMOS_MAX_NG = 100
+
+# rppd body limits: the lower ones are Rppd.a and Rppd.e, the upper ones the kit's
+RPPD_MIN_W_UM = rules["Rppd.a"]
+RPPD_MIN_L_UM = rules["Rppd.e"]
+RPPD_MAX_W_UM = 1000.0
+RPPD_MAX_L_UM = 1000.0
+
+
+# MIM, top vias and top metals, and the metals under a capacitor array
+rules.update({
+    "M3.a": 0.20,
+    "M3.b": 0.21,
+    "M4.a": 0.20,
+    "M4.b": 0.21,
+    "M5.e": 0.24,
+    "V3.c": 0.005,
+    "V4.c": 0.005,
+    "MIM.a": 1.14,
+    "MIM.b": 0.60,
+    "MIM.c": 0.60,
+    "MIM.d": 0.36,
+    "MIM.e": 0.60,
+    "MIM.f": 1.30,
+    "MIM.g": 5625.0,
+    "TV1.a": 0.42,
+    "TV1.b": 0.42,
+    "TV1.c": 0.10,
+    "TV1.d": 0.42,
+    "TM1.a": 1.64,
+    "TM1.b": 1.64,
+    "TV2.a": 0.90,
+    "TV2.b": 1.06,
+    "TV2.c": 0.50,
+    "TV2.d": 0.50,
+    "TM2.a": 2.00,
+    "TM2.b": 2.00,
+})
+
+# cap_cmim sides: the lower one is MIM.a, the upper one the kit's
+CMIM_MIN_SIDE_UM = rules["MIM.a"]
+CMIM_MAX_SIDE_UM = 1000.0
 
 
 def on_grid(value):
@@ -171,6 +222,7 @@ def kit_number(value):
 def kit_key(name):
     name = re.sub(r"^M[2-5]\.", "Mn.", name)
     name = re.sub(r"^V[2-4]\.", "Vn.", name)
+    name = re.sub(r"^MIM\.", "Mim.", name)
     return name.replace(".", "_")
 
 
@@ -190,6 +242,12 @@ def kit_differences(path=None):
         ("NMOS_MAX_FINGER_W_UM", NMOS_MAX_FINGER_W_UM, "nmos_maxW"),
         ("NMOS_MAX_L_UM", NMOS_MAX_L_UM, "nmos_maxL"),
         ("NMOS_MAX_NG", NMOS_MAX_NG, "nmos_maxNG"),
+        ("RPPD_MIN_W_UM", RPPD_MIN_W_UM, "rppd_minW"),
+        ("RPPD_MIN_L_UM", RPPD_MIN_L_UM, "rppd_minL"),
+        ("RPPD_MAX_W_UM", RPPD_MAX_W_UM, "rppd_maxW"),
+        ("RPPD_MAX_L_UM", RPPD_MAX_L_UM, "rppd_maxL"),
+        ("CMIM_MIN_SIDE_UM", CMIM_MIN_SIDE_UM, "cmim_minLW"),
+        ("CMIM_MAX_SIDE_UM", CMIM_MAX_SIDE_UM, "cmim_maxLW"),
     ]
 
     differences = []

@@ -1,9 +1,10 @@
 import klayout.db as db
 import pytest
 
-from pelac import technology
-from pelac.devices import Canvas, new_layout, nmos, ptap, via_stack
-from pelac.technology import RuleError, TechnologyError, layer, layer_map
+from kit import kit_drc
+from pelac import lvs, technology
+from pelac.devices import Canvas, new_layout, nmos, ptap, rppd, via_stack
+from pelac.technology import RuleError, TechnologyError, layer, layer_map, rules
 
 
 def shapes(cell, name):
@@ -166,3 +167,153 @@ def test_large_via_array_keeps_wide_spacing():
     via_stack(drawing, 0, 0, 3.0, 3.0, bottom=1, top=2)
     vias = sorted({box.left for box in (polygon.bbox() for polygon in shapes(drawing.cell, "Via1").each())})
     assert min(b - a for a, b in zip(vias, vias[1:])) - 190 >= 290
+
+
+# rppd
+
+
+def body(cell):
+    marker = shapes(cell, "PolyRes")
+    assert marker.count() == 1
+    box = marker.bbox()
+    return box.width(), box.height()
+
+
+@pytest.mark.parametrize("w, l", [(0.5, 0.5), (1000.0, 1000.0), (0.5, 1000.0), (1000.0, 0.5)])
+def test_rppd_at_limits(w, l):
+    layout = new_layout()
+    cell, _ = rppd(layout, w, l)
+    assert body(cell) == (round(w * 1000), round(l * 1000))
+
+
+@pytest.mark.parametrize("w, l, rule", [
+    (0.495, 1.0, "^w = 0.495 um is under 0.500 um .*Rppd.a"),
+    (1.0, 0.495, "^l = 0.495 um is under 0.500 um .*Rppd.e"),
+    (1000.005, 1.0, "^w = 1000.005 um is over 1000.000 um.*rppd_maxW"),
+    (1.0, 1000.005, "^l = 1000.005 um is over 1000.000 um.*rppd_maxL"),
+    (0.502, 1.0, "^w = 0.502 um .*Offgrid"),
+    (1.0, 0.502, "^l = 0.502 um .*Offgrid"),
+])
+def test_rppd_past_a_limit(w, l, rule):
+    with pytest.raises(RuleError, match=rule):
+        rppd(new_layout(), w, l)
+
+
+@pytest.mark.parametrize("w, l", [(1.0, 10.0), (10.0, 1.0), (0.75, 2.5)])
+def test_rppd_body_reads_back(w, l):
+    layout = new_layout()
+    cell, _ = rppd(layout, w, l)
+    assert body(cell) == (round(w * 1000), round(l * 1000))
+
+    # the kit's LVS finds its resistor where all four layers meet
+    resistor = shapes(cell, "PolyRes") & shapes(cell, "GatPoly") & shapes(cell, "pSD") & shapes(cell, "SalBlock") & shapes(cell, "EXTBlock")
+    assert resistor.count() == 1
+    assert resistor.bbox() == shapes(cell, "PolyRes").bbox()
+    assert (shapes(cell, "SalBlock") & shapes(cell, "GatPoly")).bbox() == shapes(cell, "PolyRes").bbox()
+
+
+def test_rppd_contacts_sit_exactly_rppd_c_from_the_body():
+    layout = new_layout()
+    cell, _ = rppd(layout, 1.0, 10.0)
+    contacts = shapes(cell, "Cont")
+    gap = round(rules["Rppd.c"] * 1000)
+    assert {box.top for box in (polygon.bbox() for polygon in contacts.each()) if box.top < 0} == {-gap}
+    assert {box.bottom for box in (polygon.bbox() for polygon in contacts.each()) if box.bottom > 0} == {10000 + gap}
+    assert (contacts - shapes(cell, "GatPoly")).is_empty()
+    assert (contacts & shapes(cell, "SalBlock")).is_empty()
+
+
+def test_rppd_of_the_same_sizes_is_one_cell():
+    layout = new_layout()
+    first, _ = rppd(layout, 1.0, 10.0)
+    assert rppd(layout, 1.0, 10.0).cell.cell_index() == first.cell_index()
+    assert rppd(layout, 10.0, 1.0).cell.cell_index() != first.cell_index()
+    assert sorted(cell.name for cell in layout.each_cell()) == ["rppd_w10000_l1000", "rppd_w1000_l10000"]
+    with pytest.raises(RuleError, match="second cell"):
+        rppd(layout, 1.0, 10.0, name="other")
+
+
+def test_rppd_ports_are_metal1_pins_at_the_heads():
+    layout = new_layout()
+    cell, ports = rppd(layout, 1.0, 10.0)
+    assert set(ports) == {"PLUS", "MINUS"}
+    assert rppd(layout, 1.0, 10.0).ports == ports
+    pins = shapes(cell, "Metal1.pin")
+    assert pins.count() == 2
+    for text, port in ports.items():
+        assert port.layer == "Metal1"
+        box = db.Box(*(round(value * 1000) for value in (port.box.left, port.box.bottom, port.box.right, port.box.top)))
+        assert box in {polygon.bbox() for polygon in pins.each()}
+        assert (db.Region(box) - shapes(cell, "Metal1")).is_empty()
+        for purpose in ("pin", "text"):
+            places = [shape.text_pos for shape in cell.shapes(layout.layer(*layer(f"Metal1.{purpose}"))).each() if shape.is_text() and shape.text_string == text]
+            assert len(places) == 1 and box.contains(places[0])
+    assert ports["PLUS"].box.top < 0 < 10.0 < ports["MINUS"].box.bottom
+
+
+def rppd_shapes(path):
+    layout = new_layout()
+    top = layout.create_cell("rppd_drc")
+    for offset, (w, l) in ((0, (0.5, 0.5)), (3000, (1.0, 10.0))):
+        cell, _ = rppd(layout, w, l)
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Vector(offset, 0))))
+    layout.write(str(path))
+
+
+def test_kit_drc_passes_rppd(tmp_path):
+    gds = tmp_path / "rppd_drc.gds"
+    rppd_shapes(gds)
+    categories, violations, output = kit_drc(gds, "rppd_drc", tmp_path / "drc")
+    assert {"Rppd.a", "Rppd.b", "Rppd.c", "Rppd.d", "Rppd.e", "Sal.e", "EXTB.c", "M1.d"} <= categories
+    assert violations == {}
+    assert "No DRC violations" in output
+
+
+# the kit's reader takes a poly resistor only as an R line; an X line is a subcircuit call
+RPPD_SCHEMATIC = """* one rppd beside a substrate tap
+
+.subckt rppd_lvs PLUS MINUS VSS
+RR1 PLUS MINUS VSS rppd w={w}u l={l}u m=1 b=0
+.ends
+"""
+
+
+@pytest.fixture(scope="module")
+def rppd_lvs_layout(tmp_path_factory):
+    layout = new_layout()
+    top = layout.create_cell("rppd_lvs")
+    cell, ports = rppd(layout, 1.0, 10.0)
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
+    drawing = Canvas(top)
+    ptap(drawing, 3.0, 0.0, 3.3, 1.0)
+    drawing.pin("Metal1", 3.0, 0.0, 3.3, 1.0, "VSS")
+    for text, port in ports.items():
+        drawing.pin("Metal1", port.box.left, port.box.bottom, port.box.right, port.box.top, text)
+    path = tmp_path_factory.mktemp("rppd_lvs") / "rppd_lvs.gds"
+    layout.write(str(path))
+    return path
+
+
+def extracted_sizes(report):
+    database = db.LayoutVsSchematic()
+    database.read(str(report))
+    devices = [device for circuit in database.netlist().each_circuit() for device in circuit.each_device()]
+    assert len(devices) == 1 and devices[0].device_class().name == "rppd"
+    return devices[0].parameter("w"), devices[0].parameter("l"), devices[0].parameter("b")
+
+
+def test_kit_lvs_matches_rppd(rppd_lvs_layout, tmp_path):
+    schematic = tmp_path / "rppd_lvs.spice"
+    schematic.write_text(RPPD_SCHEMATIC.format(w=1, l=10))
+    result = lvs.run("rppd_lvs", rppd_lvs_layout, schematic, tmp_path / "run", time_out=120)
+    assert result == ("rppd_lvs", True, "match")
+    assert extracted_sizes(tmp_path / "run" / "rppd_lvs.lvsdb") == pytest.approx((1.0, 10.0, 0.0))
+
+
+@pytest.mark.parametrize("w, l", [(1, 9.995), (0.995, 10)])
+def test_kit_lvs_refuses_rppd_one_step_off(rppd_lvs_layout, tmp_path, w, l):
+    schematic = tmp_path / "rppd_lvs.spice"
+    schematic.write_text(RPPD_SCHEMATIC.format(w=w, l=l))
+    result = lvs.run("rppd_lvs", rppd_lvs_layout, schematic, tmp_path / "run", time_out=120)
+    assert not result.passed
+    assert result.reason.startswith("mismatch (device R1")

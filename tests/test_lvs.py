@@ -161,6 +161,20 @@ def test_kit_mos_lines_become_m_lines():
     assert lines[4] == "XU1 D G S B pair_half w=1u"
 
 
+def test_kit_capacitor_and_resistor_lines_take_their_letters():
+    text = (
+        ".subckt bank B T S\n"
+        "XC0 B T cap_cmim w=2.685u l=2.685u m=2\n"
+        "XR1 T S S RPPD w=1u l=10u b=0 m=1\n"
+        "XC1 B T cap_cmim_spare w=1u\n"
+        ".ends\n"
+    )
+    lines = lvs.lvs_schematic(text).splitlines()
+    assert lines[1] == "CXC0 B T cap_cmim w=2.685u l=2.685u m=2"
+    assert lines[2] == "RXR1 T S S RPPD w=1u l=10u b=0 m=1"
+    assert lines[3] == "XC1 B T cap_cmim_spare w=1u"
+
+
 def write_config(tmp_path, text):
     config = tmp_path / "primitives.toml"
     config.write_text(text)

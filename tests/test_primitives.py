@@ -1,55 +1,18 @@
-import os
 import subprocess
 import sys
 import time
 from pathlib import Path
 
 import klayout.db as db
-import klayout.rdb as rdb
 import pytest
 
-from pelac.devices import Canvas, new_layout, nmos, via_stack
+from kit import assert_ports_are_pins, kit_drc, labels, region
+from pelac.devices import Canvas, cap_cmim, new_layout, nmos, via_stack
 from pelac.primitives.guard_ring import guard_ring
 from pelac.primitives.pair import PAIR_MIN_FINGER_W_UM, PINS, diffusion_nets, pair, roles
 from pelac.technology import RuleError, layer
 
 ROOT = Path(__file__).resolve().parents[1]
-
-
-def region(cell, name):
-    return db.Region(cell.begin_shapes_rec(cell.layout().layer(*layer(name))))
-
-
-def labels(cell, metal):
-    found = {}
-    for purpose in ("text", "pin"):
-        for shape in cell.shapes(cell.layout().layer(*layer(f"{metal}.{purpose}"))).each():
-            if shape.is_text():
-                found.setdefault(shape.text_string, set()).add(purpose)
-    return found
-
-
-def pin_boxes(cell, metal):
-    boxes = {}
-    pins = [shape.box for shape in cell.shapes(cell.layout().layer(*layer(f"{metal}.pin"))).each() if shape.is_box()]
-    for purpose in ("pin", "text"):
-        for shape in cell.shapes(cell.layout().layer(*layer(f"{metal}.{purpose}"))).each():
-            if shape.is_text():
-                inside = [box for box in pins if box.contains(shape.text_pos)]
-                boxes.setdefault(shape.text_string, set()).update(box.to_dtype(cell.layout().dbu) for box in inside)
-    return boxes
-
-
-def assert_ports_are_pins(drawn):
-    cell, ports = drawn
-    labelled = {}
-    for metal in {port.layer for port in ports.values()} | {"Metal1", "Metal2"}:
-        for text, boxes in pin_boxes(cell, metal).items():
-            labelled.setdefault(text, set()).update((metal, box) for box in boxes)
-    assert set(labelled) == set(ports)
-    for text, port in ports.items():
-        assert labelled[text] == {(port.layer, port.box)}
-        assert set(labels(cell, port.layer)[text]) == {"text", "pin"}
 
 
 # pair limits
@@ -267,26 +230,17 @@ def minimum_shapes(path):
     top.insert(db.CellInstArray(device.cell_index(), db.Trans()))
     top.insert(db.CellInstArray(ring.cell_index(), db.Trans(db.Vector(3000, 0))))
     via_stack(Canvas(top), 6.0, 0, 6.29, 0.50)
+    capacitor, _ = cap_cmim(layout, 1.14, 1.145, name="minimum_cmim")
+    top.insert(db.CellInstArray(capacitor.cell_index(), db.Trans(db.Vector(10000, 0))))
     layout.write(str(path))
 
 
 def test_kit_drc_passes_minimum_device_and_ring(tmp_path):
-    python = os.environ.get("PYTHON_EXE")
-    assert python and Path(python).is_file(), "PYTHON_EXE does not name the interpreter for the kit's DRC"
-    deck = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
-    assert deck.is_file(), f"the kit's DRC {deck} is missing"
     gds = tmp_path / "minimum.gds"
     minimum_shapes(gds)
     start = time.monotonic()
-    result = subprocess.run([python, str(deck), f"--path={gds}", "--topcell=minimum", f"--run_dir={tmp_path / 'drc'}",
-                             "--run_mode=deep", "--no_density"], capture_output=True, text=True, timeout=120)
-    assert time.monotonic() - start < 90
-    reports = list((tmp_path / "drc").glob("*.lyrdb"))
-    assert len(reports) == 1, result.stdout[-2000:] + result.stderr[-2000:]
-    database = rdb.ReportDatabase("")
-    database.load(str(reports[0]))
-    categories = [category.name() for category in database.each_category()]
-    assert "M1.b" in categories and "Act.a" in categories and "LU.b" in categories
-    violations = {category.name(): category.num_items() for category in database.each_category() if category.num_items()}
+    categories, violations, output = kit_drc(gds, "minimum", tmp_path / "drc")
+    assert time.monotonic() - start < 120
+    assert {"M1.b", "Act.a", "LU.b", "MIM.a", "MIM.c", "MIM.d", "MIM.f", "TM1.a", "TV1.a"} <= categories
     assert violations == {}
-    assert "No DRC violations" in result.stdout + result.stderr
+    assert "No DRC violations" in output

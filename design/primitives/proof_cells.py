@@ -3,7 +3,9 @@ from pathlib import Path
 
 import klayout.db as db
 
+from pelac import sizing
 from pelac.devices import Canvas, new_layout
+from pelac.primitives.capacitor_array import capacitor_array
 from pelac.primitives.guard_ring import guard_ring
 from pelac.primitives.pair import pair
 from pelac.technology import snap_down
@@ -36,7 +38,21 @@ def pair_ring(layout):
     return top
 
 
-CELLS = {"pair_classc": pair_classc, "pair_long": pair_long, "pair_ring": pair_ring}
+def cap_array3(layout):
+    return capacitor_array(layout, [1, 2, 4], 4.0, name="cap_array3").cell
+
+
+def cap_array6(layout):
+    return capacitor_array(layout, [1, 2, 4, 8, 16, 32], sizing.tank_unit_side(sizing.size_tank(array_off=sizing.ARRAY_OFF_F)), name="cap_array6").cell
+
+
+CELLS = {
+    "pair_classc": pair_classc,
+    "pair_long": pair_long,
+    "pair_ring": pair_ring,
+    "cap_array3": cap_array3,
+    "cap_array6": cap_array6,
+}
 
 
 def build(name, folder):

@@ -1,0 +1,203 @@
+import math
+from dataclasses import dataclass
+
+from pelac.technology import CMIM_MIN_SIDE_UM, GRID_UM
+
+# cap_cmim, capacitors_mod.lib and cornerCAP.lib
+MIM_AREA_F_PER_UM2 = 1.5e-15
+MIM_PERIMETER_F_PER_UM = 0.04e-15
+MIM_MIN_SIDE_UM = CMIM_MIN_SIDE_UM
+
+# the extracted cap_array6 in the tank bench at tt: its capacitance a side with every top
+# plate floating, and a unit's step against its cap_cmim model
+ARRAY_OFF_F = 69.6e-15
+UNIT_STEP = 0.966
+
+NOMINAL_TEMPERATURE = 27.0
+SOLVER_STEPS = 200
+
+
+@dataclass(frozen=True)
+class Tank:
+    frequency: float
+    inductance: float
+    q: float
+    tc1: float
+    shunt: float
+    bits: int
+    array_off: float
+    c_min: float
+    c_max: float
+    worst_cap_factor: float
+    range_low_q_deg: float
+    range_typical_deg: float
+
+    @property
+    def codes(self):
+        return 2**self.bits - 1
+
+    @property
+    def ratio(self):
+        return self.c_max / self.c_min
+
+    @property
+    def lsb(self):
+        return (self.c_max - self.c_min) / self.codes
+
+    @property
+    def fixed(self):
+        return self.c_min - self.array_off
+
+
+def _positive(name, value):
+    try:
+        good = value > 0
+    except TypeError:
+        good = False
+    if not good:
+        raise ValueError(f"{name} must be positive, got {value!r}")
+
+
+def resonant_capacitance(frequency, inductance):
+    _positive("frequency", frequency)
+    _positive("inductance", inductance)
+    omega = 2 * math.pi * frequency
+    return 1 / (omega**2 * inductance)
+
+
+def parallel_equivalent(inductance, resistance, frequency):
+    _positive("inductance", inductance)
+    _positive("resistance", resistance)
+    q = 2 * math.pi * frequency * inductance / resistance
+    return inductance * (1 + q**2) / q**2, resistance * (1 + q**2)
+
+
+def spiral_resistance(frequency, inductance, q, tc1, temperature, resistance_factor=1.0):
+    """Series resistance of the whole spiral, from its Q at 27 C."""
+    _positive("frequency", frequency)
+    _positive("inductance", inductance)
+    _positive("q", q)
+    _positive("resistance_factor", resistance_factor)
+    resistance = 2 * math.pi * frequency * inductance / q
+    resistance *= resistance_factor * (1 + tc1 * (temperature - NOMINAL_TEMPERATURE))
+    if resistance <= 0:
+        raise ValueError(f"temperature {temperature} C gives no positive spiral resistance")
+    return resistance
+
+
+def half_tank(frequency, inductance, q, tc1, shunt, temperature, resistance_factor=1.0):
+    """Parallel inductance and total parallel resistance of one side, differential inputs."""
+    _positive("shunt", shunt)
+    series = spiral_resistance(frequency, inductance, q, tc1, temperature, resistance_factor)
+    parallel_l, parallel_r = parallel_equivalent(inductance / 2, series / 2, frequency)
+    return parallel_l, 1 / (1 / parallel_r + 2 / shunt)
+
+
+def phase(capacitance, frequency, parallel_l, parallel_r):
+    omega = 2 * math.pi * frequency
+    admittance = parallel_r * (1 - parallel_l * capacitance * omega**2) / (parallel_l * omega)
+    return math.degrees(math.atan(admittance))
+
+
+def _range(c_min, c_max, cap_factor, frequency, parallel_l, parallel_r):
+    c_top = c_min + cap_factor * (c_max - c_min)
+    return (phase(c_min, frequency, parallel_l, parallel_r)
+            - phase(c_top, frequency, parallel_l, parallel_r))
+
+
+def side_capacitance(tank, code, cap_factor=1.0):
+    if not 0 <= code <= tank.codes:
+        raise ValueError(f"code {code} is outside 0 to {tank.codes}")
+    return tank.c_min + cap_factor * code * tank.lsb
+
+
+def phase_range(tank, temperature=NOMINAL_TEMPERATURE, cap_factor=1.0, resistance_factor=1.0):
+    _positive("cap_factor", cap_factor)
+    parallel_l, parallel_r = half_tank(tank.frequency, tank.inductance, tank.q, tank.tc1,
+                                       tank.shunt, temperature, resistance_factor)
+    return _range(tank.c_min, tank.c_max, cap_factor, tank.frequency, parallel_l, parallel_r)
+
+
+def size_tank(frequency=2.4e9, inductance=7.5e-9, q=8.0, tc1=3800e-6, shunt=4000.0,
+              resistance_factor=1.3, hot=125.0, cap_factors=(0.9, 1.1), bits=6,
+              target_deg=95.0, array_off=0.0):
+    """Size a side of the differential tank from equations (1) and (2) of Active Class-C LC
+    Phase Shifter with Automatic Amplitude Control, section II.
+
+    inductance and shunt are differential, capacitances are a side and at typical MIM.
+    """
+    _positive("target_deg", target_deg)
+    if target_deg >= 180:
+        raise ValueError(f"target_deg must be under 180 deg, got {target_deg}")
+    if not (isinstance(bits, int) and bits >= 1):
+        raise ValueError(f"bits must be a positive integer, got {bits}")
+    if not cap_factors:
+        raise ValueError("cap_factors is empty")
+    for factor in cap_factors:
+        _positive("cap_factors", factor)
+    if not (isinstance(array_off, (int, float)) and array_off >= 0):
+        raise ValueError(f"array_off must not be negative, got {array_off!r}")
+
+    # centre from the typical corner
+    typical_l, typical_r = half_tank(frequency, inductance, q, tc1, shunt, NOMINAL_TEMPERATURE)
+    centre = resonant_capacitance(frequency, typical_l)
+
+    # least range over the capacitor corners at the low-Q case
+    low_q_l, low_q_r = half_tank(frequency, inductance, q, tc1, shunt, hot, resistance_factor)
+
+    def worst(fraction):
+        c_min, c_max = fraction * centre, (2 - fraction) * centre
+        ranges = [(_range(c_min, c_max, factor, frequency, low_q_l, low_q_r), factor)
+                  for factor in cap_factors]
+        return min(ranges)
+
+    # the range falls as c_min rises towards the centre
+    reach, _ = worst(0.0)
+    if target_deg >= reach:
+        raise ValueError(f"target_deg {target_deg} is not reached by any ratio "
+                         f"(at most {reach:.2f} deg at the low-Q case)")
+    low, high = 0.0, 1.0
+    for _ in range(SOLVER_STEPS):
+        middle = (low + high) / 2
+        if worst(middle)[0] >= target_deg:
+            low = middle
+        else:
+            high = middle
+    range_low_q, worst_factor = worst(low)
+    c_min, c_max = low * centre, (2 - low) * centre
+    if array_off >= c_min:
+        raise ValueError(f"array_off {array_off} leaves no fixed capacitance under "
+                         f"c_min {c_min}")
+
+    return Tank(frequency=frequency, inductance=inductance, q=q, tc1=tc1, shunt=shunt,
+                bits=bits, array_off=array_off, c_min=c_min, c_max=c_max,
+                worst_cap_factor=worst_factor, range_low_q_deg=range_low_q,
+                range_typical_deg=_range(c_min, c_max, 1.0, frequency, typical_l, typical_r))
+
+
+def mim_capacitance(w, l, factor=1.0):
+    """cap_cmim at a corner factor (0.9 cap_bcs, 1.1 cap_wcs), w and l in um."""
+    _positive("w", w)
+    _positive("l", l)
+    _positive("factor", factor)
+    return factor * MIM_AREA_F_PER_UM2 * w * l + MIM_PERIMETER_F_PER_UM * 2 * (w + l)
+
+
+def tank_unit_side(tank):
+    """Side in um of the tank array's unit, whose extracted step is the LSB."""
+    return mim_side(tank.lsb / UNIT_STEP)
+
+
+def mim_side(capacitance):
+    """Side in um of the square cap_cmim, on the grid, closest to a typical capacitance."""
+    _positive("capacitance", capacitance)
+    area = MIM_AREA_F_PER_UM2
+    edge = 4 * MIM_PERIMETER_F_PER_UM
+    exact = (-edge + math.sqrt(edge**2 + 4 * area * capacitance)) / (2 * area)
+    steps = max(math.floor(exact / GRID_UM), 1)
+    candidates = [round(step * GRID_UM, 3) for step in (steps, steps + 1)]
+    side = min(candidates, key=lambda s: (abs(mim_capacitance(s, s) - capacitance), s))
+    if side < MIM_MIN_SIDE_UM:
+        raise ValueError(f"capacitance {capacitance} needs a side of {side} um, under "
+                         f"cmim_minLW {MIM_MIN_SIDE_UM} um")
+    return side

@@ -1,0 +1,4 @@
+* ss models for the tank bench, $PDK_ROOT expanded by the test
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs
+.temp 125
