@@ -14,6 +14,7 @@ ARRAY_OFF_F = 69.6e-15
 UNIT_STEP = 0.966
 
 NOMINAL_TEMPERATURE = 27.0
+LOW_Q_RESISTANCE = 1.3
 SOLVER_STEPS = 200
 
 
@@ -119,7 +120,7 @@ def phase_range(tank, temperature=NOMINAL_TEMPERATURE, cap_factor=1.0, resistanc
 
 
 def size_tank(frequency=2.4e9, inductance=7.5e-9, q=8.0, tc1=3800e-6, shunt=4000.0,
-              resistance_factor=1.3, hot=125.0, cap_factors=(0.9, 1.1), bits=6,
+              resistance_factor=LOW_Q_RESISTANCE, hot=125.0, cap_factors=(0.9, 1.1), bits=6,
               target_deg=95.0, array_off=0.0):
     """Size a side of the differential tank from equations (1) and (2) of Active Class-C LC
     Phase Shifter with Automatic Amplitude Control, section II.
