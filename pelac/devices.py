@@ -409,7 +409,7 @@ def cap_cmim(layout, w, l, name=None):
     # top plate patch over the vias, at least TM1.a
     enclosure = rules["TV1.d"]
     patch = [vias[0] - enclosure, vias[1] - enclosure, vias[2] + enclosure, vias[3] + enclosure]
-    for low, high, size in ((0, 2, w), (1, 3, l)):
+    for low, high in ((0, 2), (1, 3)):
         short = rules["TM1.a"] - (patch[high] - patch[low])
         if short > 0:
             patch[low] -= snap_up(short / 2)
