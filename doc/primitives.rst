@@ -31,6 +31,10 @@ Metal1. nSD is not drawn because the kit's LVS excludes it from MOS recognition.
 narrower than 0.30 µm get a widened diffusion at each contact. It also draws ptap
 substrate ties and rings (Activ, pSD, Cont, Metal1) and via stacks from Metal1 up to
 Metal5. ``nmos(layout, w, l, ng=1, name=None)`` returns a cell without pins.
+``pmos(layout, w, l, ng=1, name=None)`` draws the sg13_lv_pmos in the same way, with pSD
+over the row, an NWell around it and an n+ tie in the NWell below the row on Metal1, so
+the body can be taken to VDD. ``ntap`` draws such a tie on its own. The kit's LVS does
+not compare ``ng``, so a schematic with the wrong finger count still matches.
 
 ``cap_cmim(layout, w, l, name=None)`` draws a MIM capacitor of ``w`` by ``l``: the MIM
 layer over a Metal5 bottom plate (MIM.c), Vmim cuts of the TopVia1 size and space inside
@@ -64,6 +68,18 @@ the substrate.
      - ``ng``
      - 1 to 100
      - the kit's nmos_maxNG
+   * - ``pmos``
+     - ``w / ng`` (a finger)
+     - 0.15 to 10 µm
+     - Act.a, the kit's pmos_maxW
+   * - ``pmos``
+     - ``l``
+     - 0.13 to 10 µm
+     - Gat.a2, the kit's pmos_maxL
+   * - ``pmos``
+     - ``ng``
+     - 1 to 100
+     - the kit's pmos_maxNG
    * - ``ptap``
      - width and height
      - from 0.30 µm
@@ -217,7 +233,11 @@ than one grid step from the centre of the MIM shapes. ``make`` runs it on both p
      - one bus a weight below the array, pins at the left end, T0 the first weight
 
 Under each column of units one Metal4 track runs for each weight in that column, tapped
-to the plates with two Via4 cuts and to the weight's Metal3 bus with Via3. The units are
+to the plates with two Via4 cuts and to the weight's Metal3 bus with Via3. The tracks of a
+column are spread evenly under it, short tracks are placed between long ones and equal
+weights side by side, and the buses of unequal weights are two bus pitches apart. This
+keeps the coupling between weights low, which a switched array needs: with packed tracks
+the weights 16 and 32 of cap_array6 coupled by 92 fF, and after the change by 41 fF. The units are
 spaced 1.44 µm apart, as two MIM.c enclosures and the wide-metal space M5.e need, and the
 B sheet and the D frame are kept TM1.b apart.
 

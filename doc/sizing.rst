@@ -47,7 +47,7 @@ The inputs are the plan's, and the spiral is not built yet.
      - at least 95°
 
 Two figures of the extracted 6-bit array enter the sizing. With every top plate floating
-the array adds 69.6 fF a side (``ARRAY_OFF_F``), and a unit steps by 0.966 of its
+the array adds 73.7 fF a side (``ARRAY_OFF_F``), and a unit steps by 0.960 of its
 cap_cmim model (``UNIT_STEP``), because its top plate's own capacitance stays in series
 when the switch is open. Both were read from the ``tank`` bench at tt on the extracted
 cap_array6 and must be read again when the array's drawing changes.
@@ -66,7 +66,7 @@ cap_array6 and must be read again when the array's drawing changes.
    * - LSB a side
      - 10.87 fF
    * - fixed capacitance left a side
-     - 742.7 fF
+     - 738.6 fF
    * - range at the low-Q case, cap_bcs
      - 95.0°
    * - range at the low-Q case, cap_wcs
@@ -74,7 +74,7 @@ cap_array6 and must be read again when the array's drawing changes.
    * - range at tt, 27 °C
      - 125.2°
    * - unit side of the 6-bit array
-     - 2.685 µm
+     - 2.695 µm
 
 The plan expects about 110° at the typical corner. The sizing gives 125.2° there with the
 spiral at its model's resistance. With the 30 % excess, the ``tank`` bench reads 114.7° at
@@ -129,6 +129,7 @@ C_max, 0.12 % for the LSB and 0.06 % for the range, against the 10 % of the rows
 against a hand calculation (1.1727 pF a side at 2.4 GHz and 7.5 nH) and the bench's
 switched capacitance against 63 units of the cap_cmim model.
 
-The switches are ideal in this bench, so their loss and off-state capacitance are not yet
-in the range. The 5° between the 95° sized here and the 90° of the phase range row are
-kept for them and for the spiral's model.
+The switches are ideal in this bench, so their loss and off-state capacitance are not in
+the range. The 5° between the 95° sized here and the 90° of the phase range row are kept
+for them and for the spiral's model. The drawn switched array and its own sizing are in
+the chapter Switched array and decoder.

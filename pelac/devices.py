@@ -14,6 +14,11 @@ from pelac.technology import (
     NMOS_MAX_NG,
     NMOS_MIN_FINGER_W_UM,
     NMOS_MIN_L_UM,
+    PMOS_MAX_FINGER_W_UM,
+    PMOS_MAX_L_UM,
+    PMOS_MAX_NG,
+    PMOS_MIN_FINGER_W_UM,
+    PMOS_MIN_L_UM,
     RPPD_MAX_L_UM,
     RPPD_MAX_W_UM,
     RPPD_MIN_L_UM,
@@ -146,25 +151,40 @@ class Row:
         return self.heads[(gate, side)]
 
 
-def check_ng(ng):
+class Kind(NamedTuple):
+    model: str
+    key: str
+    min_finger_w: float
+    max_finger_w: float
+    min_l: float
+    max_l: float
+    max_ng: int
+    l_rule: str
+
+
+NMOS = Kind("sg13_lv_nmos", "nmos", NMOS_MIN_FINGER_W_UM, NMOS_MAX_FINGER_W_UM, NMOS_MIN_L_UM, NMOS_MAX_L_UM, NMOS_MAX_NG, "Gat.a1")
+PMOS = Kind("sg13_lv_pmos", "pmos", PMOS_MIN_FINGER_W_UM, PMOS_MAX_FINGER_W_UM, PMOS_MIN_L_UM, PMOS_MAX_L_UM, PMOS_MAX_NG, "Gat.a2")
+
+
+def check_ng(ng, kind=NMOS):
     if int(ng) != ng or ng < 1:
         raise RuleError(f"ng = {ng} must be a whole number of at least 1")
-    if ng > NMOS_MAX_NG:
-        raise RuleError(f"ng = {ng} is over {NMOS_MAX_NG}, the kit's largest sg13_lv_nmos finger count (nmos_maxNG)")
+    if ng > kind.max_ng:
+        raise RuleError(f"ng = {ng} is over {kind.max_ng}, the kit's largest {kind.model} finger count ({kind.key}_maxNG)")
 
 
-def check_finger(finger_w, l, name="w"):
+def check_finger(finger_w, l, name="w", kind=NMOS):
     check_grid(name, finger_w)
     check_grid("l", l)
-    check_minimum(name, finger_w, NMOS_MIN_FINGER_W_UM, "Act.a", "(sg13_lv_nmos minimum finger width)")
-    check_maximum(name, finger_w, NMOS_MAX_FINGER_W_UM, "the kit's largest sg13_lv_nmos finger width (nmos_maxW)")
-    check_minimum("l", l, NMOS_MIN_L_UM, "Gat.a1", "(sg13_lv_nmos minimum L)")
-    check_maximum("l", l, NMOS_MAX_L_UM, "the kit's largest sg13_lv_nmos L (nmos_maxL)")
+    check_minimum(name, finger_w, kind.min_finger_w, "Act.a", f"({kind.model} minimum finger width)")
+    check_maximum(name, finger_w, kind.max_finger_w, f"the kit's largest {kind.model} finger width ({kind.key}_maxW)")
+    check_minimum("l", l, kind.min_l, kind.l_rule, f"({kind.model} minimum L)")
+    check_maximum("l", l, kind.max_l, f"the kit's largest {kind.model} L ({kind.key}_maxL)")
 
 
 # w is the total width of ng fingers, as the kit's devices and symbols give it
-def finger_width(w, ng):
-    check_ng(ng)
+def finger_width(w, ng, kind=NMOS):
+    check_ng(ng, kind)
     check_grid("w", w)
     finger = w / ng
     if not on_grid(finger):
@@ -172,15 +192,23 @@ def finger_width(w, ng):
     return round(finger, 6)
 
 
-def check_nmos(w, l, ng):
-    finger = finger_width(w, ng)
-    check_finger(finger, l, "w / ng" if ng > 1 else "w")
+def check_mos(w, l, ng, kind):
+    finger = finger_width(w, ng, kind)
+    check_finger(finger, l, "w / ng" if ng > 1 else "w", kind)
     return finger
 
 
+def check_nmos(w, l, ng):
+    return check_mos(w, l, ng, NMOS)
+
+
+def check_pmos(w, l, ng):
+    return check_mos(w, l, ng, PMOS)
+
+
 # heads: "top", "bottom" or "both" for each gate, the channel from y 0 to finger_w
-def nmos_row(canvas, finger_w, l, heads, x0=0.0):
-    check_finger(finger_w, l, "finger_w")
+def mos_row(canvas, finger_w, l, heads, x0=0.0, kind=NMOS):
+    check_finger(finger_w, l, "finger_w", kind)
     if set(heads) - {"top", "bottom", "both"}:
         raise RuleError(f"heads = {sorted(set(heads))} holds a side that is not top, bottom or both")
     w = finger_w
@@ -258,6 +286,10 @@ def nmos_row(canvas, finger_w, l, heads, x0=0.0):
     return row
 
 
+def nmos_row(canvas, finger_w, l, heads, x0=0.0):
+    return mos_row(canvas, finger_w, l, heads, x0, NMOS)
+
+
 def nmos(layout, w, l, ng=1, name=None):
     finger = check_nmos(w, l, ng)
     name = name or f"nmos_w{nm(w)}_l{nm(l)}_ng{ng}"
@@ -277,6 +309,48 @@ def nmos(layout, w, l, ng=1, name=None):
     return keep(cell, "nmos", sizes, {}).cell
 
 
+# the implant covers the gate heads too, so no pSD edge crosses a poly contact
+def pmos_row(canvas, finger_w, l, heads, x0=0.0):
+    row = mos_row(canvas, finger_w, l, heads, x0, PMOS)
+    left, bottom, right, top = row.activ
+    implant = rules["pSD.c"]
+    poly = rules["Cnt.d"] - rules["M1.c1"]
+    lowest = min([bottom - implant, -rules["pSD.i"]] + [metal[1] - poly for metal in row.heads.values()])
+    highest = max([top + implant, finger_w + rules["pSD.i"]] + [metal[3] + poly for metal in row.heads.values()])
+    canvas.rect("pSD", left - implant, lowest, right + implant, highest)
+    well = rules["NW.c"]
+    canvas.rect("NWell", left - well, bottom - well, right + well, top + well)
+    return row
+
+
+def pmos(layout, w, l, ng=1, name=None):
+    finger = check_pmos(w, l, ng)
+    name = name or f"pmos_w{nm(w)}_l{nm(l)}_ng{ng}"
+    sizes = {"w": w, "l": l, "ng": ng}
+    drawn = reuse(layout, "pmos", sizes, name)
+    if drawn:
+        return drawn.cell
+    cell = layout.create_cell(name)
+    canvas = Canvas(cell)
+    row = pmos_row(canvas, finger, l, ["top"] * ng)
+
+    # one metal1 bar over the gate heads
+    first, last = row.head_metal(0, "top"), row.head_metal(ng - 1, "top")
+    width = last[2] - first[0]
+    height = max(first[3] - first[1], snap_up(rules["M1.d"] / width))
+    canvas.rect("Metal1", first[0], first[1], last[2], first[1] + height)
+
+    # NWell tie below the row, clear of the implant, the diffusion, the gate ends and the strips
+    left, bottom, right, _ = row.activ
+    implant = min(bottom - rules["pSD.c"], -rules["pSD.i"])
+    top = snap_down(min(implant - rules["pSD.d1"], implant - rules["Cnt.g1"] + rules["Cnt.c"], bottom - rules["Act.b"],
+                        -rules["Gat.c"] - rules["Gat.d"], row.strip_bottom - rules["M1.b"]))
+    ntap(canvas, left, top - TAP_MIN_UM, right, top)
+    well = rules["NW.c"]
+    canvas.rect("NWell", left - well, top - TAP_MIN_UM - rules["NW.e"], right + well, row.activ[3] + well)
+    return keep(cell, "pmos", sizes, {}).cell
+
+
 def check_tap(name, width):
     check_grid(name, width)
     check_minimum(name, width, TAP_MIN_UM, "Cnt.a and Cnt.c", "(one contact with its diffusion enclosure)")
@@ -293,6 +367,22 @@ def ptap(canvas, x0, y0, x1, y1):
         raise RuleError(f"tap pSD area {area:.4f} um2 is under {rules['pSD.k']} um2 (SG13G2 Layout Rules, rule pSD.k)")
     canvas.rect("Activ", x0, y0, x1, y1)
     canvas.rect("pSD", x0 - enclosure, y0 - enclosure, x1 + enclosure, y1 + enclosure)
+    contacts(canvas, x0, y0, x1, y1, rules["Cnt.c"], rules["Cnt.c"])
+    canvas.rect("Metal1", x0, y0, x1, y1)
+
+
+# N+ diffusion in its own NWell; no nSD is drawn, because N+ is the diffusion that pSD leaves open
+def ntap(canvas, x0, y0, x1, y1):
+    for value, label in ((x0, "x0"), (y0, "y0"), (x1, "x1"), (y1, "y1")):
+        check_grid(label, value)
+    check_tap("tap width", x1 - x0)
+    check_tap("tap height", y1 - y0)
+    area = (x1 - x0) * (y1 - y0)
+    if area < rules["Act.d"] - 1e-9:
+        raise RuleError(f"tap area {area:.4f} um2 is under {rules['Act.d']} um2 (SG13G2 Layout Rules, rule Act.d)")
+    canvas.rect("Activ", x0, y0, x1, y1)
+    well = rules["NW.e"]
+    canvas.rect("NWell", x0 - well, y0 - well, x1 + well, y1 + well)
     contacts(canvas, x0, y0, x1, y1, rules["Cnt.c"], rules["Cnt.c"])
     canvas.rect("Metal1", x0, y0, x1, y1)
 

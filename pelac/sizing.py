@@ -10,8 +10,34 @@ MIM_MIN_SIDE_UM = CMIM_MIN_SIDE_UM
 
 # the extracted cap_array6 in the tank bench at tt: its capacitance a side with every top
 # plate floating, and a unit's step against its cap_cmim model
-ARRAY_OFF_F = 69.6e-15
-UNIT_STEP = 0.966
+ARRAY_OFF_F = 73.7e-15
+UNIT_STEP = 0.960
+
+# the extracted switched array at tt: a unit's step a side against its cap_cmim model with
+# switches of SWITCH_W_PER_LSB_UM, and its capacitance a side at code 0
+SWITCHED_STEP = 0.671
+SWITCHED_OFF_F = 382e-15
+SWITCH_W_PER_LSB_UM = 4.0
+SWITCH_L_UM = 0.13
+
+# gate ramps: rppd body of cornerRES.lib at res_typ, and 10 to 90 % of one RC
+RPPD_OHM_PER_SQUARE = 260.0
+RAMP_W_UM = 0.5
+RAMP_L_UM = 400.0
+RAMP_SPAN = math.log(9)
+RAMP_TIME_S = 0.45e-6
+UNARY_WEIGHT = 8
+
+# gate wiring of a unary line in the extracted array at tt, mostly its neighbours' lines
+RAMP_WIRING_F = 78e-15
+
+# sg13_lv_nmos gate at half the supply, 4 um fingers, from a probe at tt
+SWITCH_GATE_F_PER_UM = 1.46e-15
+
+# bias rppd of the bottom plates: length in proportion to the weight, so their body
+# capacitance keeps the steps in proportion, up to the unary unit's
+BIAS_L_UM_PER_LSB = 50.0
+BIAS_MAX_L_UM = 400.0
 
 NOMINAL_TEMPERATURE = 27.0
 LOW_Q_RESISTANCE = 1.3
@@ -187,6 +213,53 @@ def mim_capacitance(w, l, factor=1.0):
 def tank_unit_side(tank):
     """Side in um of the tank array's unit, whose extracted step is the LSB."""
     return mim_side(tank.lsb / UNIT_STEP)
+
+
+def switched_unit_side(tank):
+    """Side in um of the switched array's unit, whose step with its switch is the LSB."""
+    return mim_side(tank.lsb / SWITCHED_STEP)
+
+
+def rppd_resistance(w=RAMP_W_UM, l=RAMP_L_UM):
+    _positive("w", w)
+    _positive("l", l)
+    return RPPD_OHM_PER_SQUARE * l / w
+
+
+def bias_length(weight):
+    _positive("weight", weight)
+    return min(BIAS_L_UM_PER_LSB * weight, BIAS_MAX_L_UM)
+
+
+def switch_width(weight):
+    _positive("weight", weight)
+    return SWITCH_W_PER_LSB_UM * weight
+
+
+def ramp_capacitance(ramp=RAMP_TIME_S):
+    """Gate node of a line, for the ramp time through its rppd."""
+    _positive("ramp", ramp)
+    return ramp / (RAMP_SPAN * rppd_resistance())
+
+
+def ramp_mim_side(weight, ramp=RAMP_TIME_S):
+    """Ramp cap_cmim of a line: the gate node less its switch's gate and its wiring."""
+    gate = SWITCH_GATE_F_PER_UM * switch_width(weight)
+    return mim_side(ramp_capacitance(ramp) - gate - RAMP_WIRING_F)
+
+
+def line_capacitance(weight, ramp=RAMP_TIME_S):
+    """Gate node of a line as drawn: its cap_cmim on the grid, gate and wiring."""
+    side = ramp_mim_side(weight, ramp)
+    gate = SWITCH_GATE_F_PER_UM * switch_width(weight)
+    return mim_capacitance(side, side) + gate + RAMP_WIRING_F
+
+
+def ramp_time(resistance, capacitance):
+    """10 to 90 % time of a gate fed through one RC from a step."""
+    _positive("resistance", resistance)
+    _positive("capacitance", capacitance)
+    return RAMP_SPAN * resistance * capacitance
 
 
 def mim_side(capacitance):

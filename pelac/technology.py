@@ -159,6 +159,27 @@ rules.update({
 CMIM_MIN_SIDE_UM = rules["MIM.a"]
 CMIM_MAX_SIDE_UM = 1000.0
 
+# pmos diffusion, its implant and its well, and the NWell tie
+rules.update({
+    "Act.b": 0.21,
+    "Act.d": 0.122,
+    "Gat.a2": 0.13,
+    "NW.c": 0.31,
+    "NW.e": 0.24,
+    "pSD.c": 0.18,
+    "pSD.d1": 0.03,
+    "pSD.i": 0.30,
+    "pSD.j": 0.30,
+    "Cnt.g1": 0.09,
+})
+
+# sg13_lv_pmos limits: the lower ones are Act.a and Gat.a2, the upper ones the kit's
+PMOS_MIN_FINGER_W_UM = rules["Act.a"]
+PMOS_MIN_L_UM = rules["Gat.a2"]
+PMOS_MAX_FINGER_W_UM = 10.0
+PMOS_MAX_L_UM = 10.0
+PMOS_MAX_NG = 100
+
 
 def on_grid(value):
     return abs(value / GRID_UM - round(value / GRID_UM)) < 1e-6
@@ -242,6 +263,11 @@ def kit_differences(path=None):
         ("NMOS_MAX_FINGER_W_UM", NMOS_MAX_FINGER_W_UM, "nmos_maxW"),
         ("NMOS_MAX_L_UM", NMOS_MAX_L_UM, "nmos_maxL"),
         ("NMOS_MAX_NG", NMOS_MAX_NG, "nmos_maxNG"),
+        ("PMOS_MIN_FINGER_W_UM", PMOS_MIN_FINGER_W_UM, "pmos_minW"),
+        ("PMOS_MIN_L_UM", PMOS_MIN_L_UM, "pmos_minL"),
+        ("PMOS_MAX_FINGER_W_UM", PMOS_MAX_FINGER_W_UM, "pmos_maxW"),
+        ("PMOS_MAX_L_UM", PMOS_MAX_L_UM, "pmos_maxL"),
+        ("PMOS_MAX_NG", PMOS_MAX_NG, "pmos_maxNG"),
         ("RPPD_MIN_W_UM", RPPD_MIN_W_UM, "rppd_minW"),
         ("RPPD_MIN_L_UM", RPPD_MIN_L_UM, "rppd_minL"),
         ("RPPD_MAX_W_UM", RPPD_MAX_W_UM, "rppd_maxW"),

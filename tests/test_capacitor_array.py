@@ -11,7 +11,7 @@ from kit import assert_ports_are_pins, region
 from pelac import centroid
 from pelac.centroid import CentroidError
 from pelac.devices import Canvas, cap_cmim, new_layout
-from pelac.primitives.capacitor_array import DUMMY, capacitor_array, place
+from pelac.primitives.capacitor_array import BUS_PITCH_UM, DUMMY, capacitor_array, order_tracks, place
 from pelac.technology import RuleError, layer
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -142,6 +142,30 @@ def test_drawn_array_is_centred(weights, tmp_path):
     expected = {"B": "TopMetal2", "D": "TopMetal1"} | {f"T{number}": "Metal3" for number in range(len(weights))}
     assert {text: port.layer for text, port in drawn.ports.items()} == expected
     assert_ports_are_pins(drawn)
+
+
+# wiring
+
+SWITCHED_WEIGHTS = [1, 2, 4, 8, 8, 8, 8, 8, 8, 8]
+
+
+def test_tracks_are_spread_under_the_plates():
+    layout = new_layout()
+    drawn = capacitor_array(layout, SWITCHED_WEIGHTS, 3.235)
+    assert region(drawn.cell, "Metal4").space_check(500).count() == 0
+
+
+def test_short_tracks_and_unequal_weights_go_to_the_side():
+    owner = {(0, 0): 0, (1, 0): 1, (2, 0): 2}
+    assert order_tracks([8, 8, 2], 3, 1, owner) in ([[1, 0, 2]], [[2, 0, 1]])
+
+
+def test_buses_of_unequal_weights_are_a_pitch_further_apart():
+    layout = new_layout()
+    drawn = capacitor_array(layout, SWITCHED_WEIGHTS, 3.235)
+    tops = [drawn.ports[f"T{number}"].box.top for number in range(len(SWITCHED_WEIGHTS))]
+    steps = [round((upper - lower) / BUS_PITCH_UM, 6) for upper, lower in zip(tops, tops[1:])]
+    assert steps == [2, 2, 2, 1, 1, 1, 1, 1, 1]
 
 
 # centroid check

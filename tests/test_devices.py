@@ -3,7 +3,7 @@ import pytest
 
 from kit import kit_drc
 from pelac import lvs, technology
-from pelac.devices import Canvas, new_layout, nmos, ptap, rppd, via_stack
+from pelac.devices import Canvas, new_layout, nmos, ntap, pmos, pmos_row, ptap, rppd, via_stack
 from pelac.technology import RuleError, TechnologyError, layer, layer_map, rules
 
 
@@ -118,7 +118,201 @@ def test_nmos_of_the_same_sizes_is_one_cell():
     assert sorted(cell.name for cell in layout.each_cell()) == ["nmos_w2000_l130_ng2", "nmos_w2000_l130_ng4"]
 
 
+# pmos limits
+
+def test_pmos_at_minimum_w_and_l():
+    layout = new_layout()
+    cell = pmos(layout, 0.15, 0.13)
+    gates = shapes(cell, "GatPoly") & shapes(cell, "Activ")
+    assert gates.count() == 1
+    assert gates.bbox().width() == 130 and gates.bbox().height() == 150
+    assert (gates - shapes(cell, "pSD") - shapes(cell, "NWell")).is_empty()
+
+
+@pytest.mark.parametrize("w, l, ng", [(10.0, 10.0, 1), (15.0, 0.13, 100)])
+def test_pmos_at_kit_maximum(w, l, ng):
+    layout = new_layout()
+    cell = pmos(layout, w, l, ng=ng)
+    gates = shapes(cell, "GatPoly") & shapes(cell, "Activ")
+    assert gates.count() == ng
+    assert {(box.width(), box.height()) for box in (polygon.bbox() for polygon in gates.each())} == {(round(l * 1000), round(w / ng * 1000))}
+
+
+@pytest.mark.parametrize("w, l, ng, rule", [
+    (0.145, 0.13, 1, "^w = 0.145 um is under 0.150 um .*sg13_lv_pmos.*Act.a"),
+    (0.29, 0.13, 2, "^w / ng = 0.145 .*Act.a"),
+    (0.15, 0.125, 1, "^l = 0.125 um is under 0.130 um .*sg13_lv_pmos.*Gat.a2"),
+    (10.005, 0.13, 1, "^w = 10.005 um is over .*pmos_maxW"),
+    (20.01, 0.13, 2, "^w / ng = 10.005 .*pmos_maxW"),
+    (1.0, 10.005, 1, "^l = 10.005 um is over .*pmos_maxL"),
+    (15.15, 0.13, 101, "^ng = 101 .*sg13_lv_pmos.*pmos_maxNG"),
+])
+def test_pmos_past_a_limit(w, l, ng, rule):
+    with pytest.raises(RuleError, match=rule):
+        pmos(new_layout(), w, l, ng=ng)
+
+
+@pytest.mark.parametrize("w, l, ng, name", [(0.152, 0.13, 1, "w"), (0.5, 0.132, 1, "l"), (1.0, 0.13, 3, "w")])
+def test_pmos_off_grid(w, l, ng, name):
+    with pytest.raises(RuleError, match=f"^{name} = .*Offgrid"):
+        pmos(new_layout(), w, l, ng=ng)
+
+
+@pytest.mark.parametrize("ng", [0, 1.5])
+def test_pmos_refuses_a_finger_count(ng):
+    with pytest.raises(RuleError, match="^ng = "):
+        pmos(new_layout(), 1.0, 0.13, ng=ng)
+
+
+def test_pmos_sits_in_a_tied_well():
+    layout = new_layout()
+    cell = pmos(layout, 4.0, 0.13, ng=4)
+    well = shapes(cell, "NWell").merged()
+    implant = shapes(cell, "pSD")
+    gates = shapes(cell, "GatPoly") & shapes(cell, "Activ")
+    assert well.count() == 1
+    assert gates.count() == 4 and gates.area() == 4000 * 130
+    assert ((shapes(cell, "Activ") & implant) - well.sized(-round(rules["NW.c"] * 1000))).is_empty()
+
+    # one N+ tie, contacted and under metal1
+    tie = shapes(cell, "Activ") - implant
+    assert tie.merged().count() == 1
+    assert (tie - well.sized(-round(rules["NW.e"] * 1000))).is_empty()
+    assert (shapes(cell, "Cont") & tie).count() >= 2
+    assert (tie - shapes(cell, "Metal1")).is_empty()
+    assert shapes(cell, "Metal1").merged().count() == 5 + 1 + 1
+
+
+@pytest.mark.parametrize("finger_w", [0.5, 2.0])
+def test_pmos_row_implant_covers_every_gate_head(finger_w):
+    drawing = canvas()
+    pmos_row(drawing, finger_w, 0.13, ["top", "bottom", "both"])
+    poly = shapes(drawing.cell, "GatPoly")
+    assert (poly - shapes(drawing.cell, "pSD")).is_empty()
+    assert ((shapes(drawing.cell, "Activ") & poly).sized(round(rules["pSD.i"] * 1000)) - shapes(drawing.cell, "pSD")).is_empty()
+    assert (shapes(drawing.cell, "Activ").sized(round(rules["NW.c"] * 1000)) - shapes(drawing.cell, "NWell")).is_empty()
+
+
+def test_pmos_of_the_same_sizes_is_one_cell():
+    layout = new_layout()
+    first = pmos(layout, 2.0, 0.13, ng=2)
+    assert pmos(layout, 2.0, 0.13, ng=2).cell_index() == first.cell_index()
+    assert nmos(layout, 2.0, 0.13, ng=2).cell_index() != first.cell_index()
+    assert sorted(cell.name for cell in layout.each_cell()) == ["nmos_w2000_l130_ng2", "pmos_w2000_l130_ng2"]
+
+
+def pmos_shapes(path):
+    layout = new_layout()
+    top = layout.create_cell("pmos_drc")
+
+    # each well is a net of its own, so the wells stand NW.b1 (1.8 um) apart
+    for offset, (w, l, ng) in ((0, (0.15, 0.13, 1)), (4000, (4.0, 0.13, 4)), (10000, (0.45, 0.5, 3))):
+        cell = pmos(layout, w, l, ng=ng)
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Vector(offset, 0))))
+    layout.write(str(path))
+
+
+def test_kit_drc_passes_pmos(tmp_path):
+    gds = tmp_path / "pmos_drc.gds"
+    pmos_shapes(gds)
+    categories, violations, output = kit_drc(gds, "pmos_drc", tmp_path / "drc")
+    assert {"NW.c", "NW.e", "pSD.c", "pSD.d1", "pSD.i", "Cnt.g1", "Act.b", "Act.d", "Gat.a2", "M1.b"} <= categories
+    assert violations == {}
+    assert "No DRC violations" in output
+
+
+# the body is tied to the source through the tie, as a digital gate ties it
+PMOS_SCHEMATIC = """* one pmos, body and source on the NWell tie
+
+.subckt pmos_lvs D G S
+XM1 D G S S sg13_lv_pmos w={w}u l={l}u ng={ng}
+.ends
+"""
+
+
+def pmos_lvs_layout(folder, w, l, ng):
+    layout = new_layout()
+    top = layout.create_cell("pmos_lvs")
+    cell = pmos(layout, w, l, ng=ng)
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
+    metal = shapes(cell, "Metal1").merged()
+    diffusion = shapes(cell, "Activ") & shapes(cell, "pSD")
+    tie = metal.interacting(shapes(cell, "Activ") - shapes(cell, "pSD")).bbox().to_dtype(layout.dbu)
+    strips = sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in metal.interacting(diffusion).each()), key=lambda box: box.left)
+    bar = (metal - metal.interacting(shapes(cell, "Activ"))).bbox().to_dtype(layout.dbu)
+    assert len(strips) == ng + 1
+    drawing = Canvas(top)
+
+    # sources down to the tie, drains joined on metal2
+    for strip in strips[::2]:
+        drawing.rect("Metal1", strip.left, tie.top - 0.1, strip.right, strip.bottom + 0.1)
+    drains = strips[1::2]
+    middle = round((drains[0].bottom + drains[0].top) / 2, 3)
+    for strip in drains:
+        centre = round((strip.left + strip.right) / 2, 3)
+        drawing.rect("Via1", centre - 0.095, middle - 0.095, centre + 0.095, middle + 0.095)
+    drawing.rect("Metal2", drains[0].left - 0.05, middle - 0.1, max(drains[-1].right + 0.05, drains[0].left + 0.75), middle + 0.1)
+    drawing.pin("Metal2", drains[0].left - 0.05, middle - 0.1, drains[0].right + 0.05, middle + 0.1, "D")
+    drawing.pin("Metal1", bar.left, bar.bottom, bar.right, bar.top, "G")
+    drawing.pin("Metal1", tie.left, tie.bottom, tie.right, tie.top, "S")
+    path = folder / "pmos_lvs.gds"
+    layout.write(str(path))
+    return path
+
+
+def extracted_mos(report):
+    database = db.LayoutVsSchematic()
+    database.read(str(report))
+    devices = [device for circuit in database.netlist().each_circuit() for device in circuit.each_device()]
+    assert len(devices) == 1
+    device = devices[0]
+
+    # the kit's deck merges the fingers into one device and keeps each one's abstract
+    return device.device_class().name, device.parameter("W"), device.parameter("L"), 1 + len(list(device.each_combined_abstract()))
+
+
+@pytest.mark.parametrize("w, l, ng", [(0.15, 0.13, 1), (2.0, 0.5, 2), (3.0, 0.13, 3)])
+def test_kit_lvs_reads_pmos(tmp_path, w, l, ng):
+    layout = pmos_lvs_layout(tmp_path, w, l, ng)
+    schematic = tmp_path / "pmos_lvs.spice"
+    schematic.write_text(PMOS_SCHEMATIC.format(w=w, l=l, ng=ng))
+    result = lvs.run("pmos_lvs", layout, schematic, tmp_path / "run", time_out=120)
+    assert result == ("pmos_lvs", True, "match")
+    name, width, length, fingers = extracted_mos(tmp_path / "run" / "pmos_lvs.lvsdb")
+    assert name == "sg13_lv_pmos"
+    assert (width, length, fingers) == (pytest.approx(w), pytest.approx(l), ng)
+
+
+@pytest.mark.parametrize("w, l", [(2.995, 0.13), (3.0, 0.135)])
+def test_kit_lvs_refuses_pmos_one_step_off(tmp_path, w, l):
+    layout = pmos_lvs_layout(tmp_path, 3.0, 0.13, 3)
+    schematic = tmp_path / "pmos_lvs.spice"
+    schematic.write_text(PMOS_SCHEMATIC.format(w=w, l=l, ng=3))
+    result = lvs.run("pmos_lvs", layout, schematic, tmp_path / "run", time_out=120)
+    assert not result.passed
+    assert result.reason.startswith("mismatch (device XM1")
+
+
 # taps
+
+def test_ntap_at_minimum():
+    drawing = canvas()
+    ntap(drawing, 0, 0, 0.30, 0.41)
+    assert shapes(drawing.cell, "Cont").count() == 1
+    assert shapes(drawing.cell, "pSD").is_empty()
+    assert shapes(drawing.cell, "NWell").bbox() == db.Box(-240, -240, 540, 650)
+
+
+@pytest.mark.parametrize("box, rule", [
+    ((0, 0, 0.295, 0.50), "^tap width = 0.295 .*Cnt.a and Cnt.c"),
+    ((0, 0, 0.50, 0.295), "^tap height = 0.295 .*Cnt.a and Cnt.c"),
+    ((0, 0, 0.30, 0.405), "^tap area 0.1215 um2 .*Act.d"),
+    ((0, 0, 0.30, 0.412), "^y1 = 0.412 .*Offgrid"),
+])
+def test_ntap_past_a_limit(box, rule):
+    with pytest.raises(RuleError, match=rule):
+        ntap(canvas(), *box)
+
 
 def test_ptap_at_minimum():
     drawing = canvas()

@@ -186,3 +186,51 @@ def test_mim_constants_agree_with_kit():
             / "sg13g2_tech.json").read_text()
     assert '"cmim_minLW": "1.14u"' in tech
     assert '"cmim_caspec": "1.5m"' in tech
+
+
+# switched array
+
+def test_switched_unit_side(tank):
+    side = sizing.switched_unit_side(tank)
+    assert sizing.mim_capacitance(side, side) * sizing.SWITCHED_STEP == pytest.approx(tank.lsb, rel=0.01)
+
+
+@pytest.mark.parametrize("weight, length", [(1, 50.0), (4, 200.0), (8, 400.0), (9, 400.0), (32, 400.0)])
+def test_bias_length_in_proportion_up_to_the_unit(weight, length):
+    assert sizing.bias_length(weight) == length
+
+
+def test_rppd_resistance_by_hand():
+    assert sizing.rppd_resistance(0.5, 400) == pytest.approx(208e3)
+    assert sizing.rppd_resistance(1.0, 400) == pytest.approx(104e3)
+
+
+def test_ramp_sides_level_the_gate_nodes():
+    sides = [sizing.ramp_mim_side(weight) for weight in (1, 2, 4, 8)]
+    assert sides == sorted(sides, reverse=True)
+    for weight in (1, 2, 4, 8):
+        assert sizing.line_capacitance(weight) == pytest.approx(sizing.ramp_capacitance(), rel=2e-4)
+
+
+def test_ramp_capacitance_by_hand():
+    # 0.45 us over ln 9 and 208 kohm
+    assert sizing.ramp_capacitance() == pytest.approx(0.45e-6 / (math.log(9) * 208e3))
+    assert sizing.ramp_time(sizing.rppd_resistance(), sizing.ramp_capacitance()) == pytest.approx(0.45e-6)
+
+
+def test_ramp_time_is_ln9_tau():
+    assert sizing.ramp_time(200e3, 1e-12) == pytest.approx(0.2e-6 * math.log(9))
+
+
+@pytest.mark.parametrize("call", [
+    lambda: sizing.bias_length(0),
+    lambda: sizing.switch_width(-1),
+    lambda: sizing.rppd_resistance(0, 400),
+    lambda: sizing.rppd_resistance(0.5, "400"),
+    lambda: sizing.ramp_time(0, 1e-12),
+    lambda: sizing.ramp_time(1e5, -1e-12),
+    lambda: sizing.ramp_capacitance(0),
+])
+def test_switched_refusals(call):
+    with pytest.raises(ValueError):
+        call()

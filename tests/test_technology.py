@@ -21,6 +21,11 @@ CONSTANTS = {
     "NMOS_MAX_FINGER_W_UM",
     "NMOS_MAX_L_UM",
     "NMOS_MAX_NG",
+    "PMOS_MIN_FINGER_W_UM",
+    "PMOS_MIN_L_UM",
+    "PMOS_MAX_FINGER_W_UM",
+    "PMOS_MAX_L_UM",
+    "PMOS_MAX_NG",
 }
 
 
@@ -54,9 +59,19 @@ def test_rule_one_grid_step_off(tmp_path):
     assert kit_differences(path) == ["Act.a = 0.15, kit Act_a = 0.155"]
 
 
-def test_upper_limit_one_more(tmp_path):
-    path = kit_copy(tmp_path, nmos_maxNG="101")
-    assert kit_differences(path) == ["NMOS_MAX_NG = 100, kit nmos_maxNG = 101"]
+@pytest.mark.parametrize("key, value, difference", [
+    ("nmos_maxNG", "101", "NMOS_MAX_NG = 100, kit nmos_maxNG = 101"),
+    ("pmos_maxNG", "101", "PMOS_MAX_NG = 100, kit pmos_maxNG = 101"),
+    ("pmos_maxW", "10.005u", "PMOS_MAX_FINGER_W_UM = 10, kit pmos_maxW = 10.005"),
+])
+def test_upper_limit_one_more(tmp_path, key, value, difference):
+    path = kit_copy(tmp_path, **{key: value})
+    assert kit_differences(path) == [difference]
+
+
+def test_pmos_lower_limit_one_step_off(tmp_path):
+    path = kit_copy(tmp_path, pmos_minL="0.135u")
+    assert kit_differences(path) == ["PMOS_MIN_L_UM = 0.13, kit pmos_minL = 0.135"]
 
 
 def test_missing_key(tmp_path):

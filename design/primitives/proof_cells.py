@@ -9,6 +9,8 @@ from pelac.primitives.capacitor_array import capacitor_array
 from pelac.primitives.guard_ring import guard_ring
 from pelac.primitives.pair import pair
 from pelac.technology import snap_down
+from switched_array import switched_array
+from thermometer3 import thermometer3
 
 RING_MARGIN_UM = 0.5
 STRAP_UM = 1.0
@@ -52,6 +54,8 @@ CELLS = {
     "pair_ring": pair_ring,
     "cap_array3": cap_array3,
     "cap_array6": cap_array6,
+    "thermometer3": thermometer3,
+    "switched_array": switched_array,
 }
 
 

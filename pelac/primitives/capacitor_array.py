@@ -12,6 +12,9 @@ BUS_PITCH_UM = BUS_UM + rules["M3.b"]
 SHEET_MARGIN_UM = 0.10
 RING_MARGIN_UM = rules["MIM.e"] + rules["TV1.a"] + rules["TV1.d"]
 PIN_UM = 1.0
+ACROSS_GAP = 0.7
+EQUAL_WEIGHTS = 0.3
+SWAP_PASSES = 20
 DUMMY = "D"
 
 # a dummy's vias stay TV1.d inside the frame, which clears the top plate sheet by TM1.b
@@ -78,6 +81,45 @@ def place(weights):
     return rows, columns, owner
 
 
+def order_tracks(weights, rows, columns, owner):
+    # Neighbouring tracks couple over the length they share, which is that of the shorter one,
+    # so short tracks go between long ones. Neighbours across a column gap count for less, and
+    # so do equal weights, taken as thermometer units that mostly switch together.
+    value = dict(enumerate(weights)) | {DUMMY: 0}
+    height = {}
+    for (row, column), number in owner.items():
+        height[(column, number)] = max(height.get((column, number), 0), row + 1)
+    order = [sorted({owner[(row, column)] for row in range(rows)}, key=str) for column in range(columns)]
+
+    def coupling(left, a, right, b):
+        shared = min(height[(left, a)], height[(right, b)])
+        return shared * (EQUAL_WEIGHTS if value[a] == value[b] else 1.0) * (ACROSS_GAP if left != right else 1.0)
+
+    def cost(column):
+        line = order[column]
+        total = sum(coupling(column, a, column, b) for a, b in zip(line, line[1:]))
+        for left in (column - 1, column):
+            if 0 <= left < columns - 1:
+                total += coupling(left, order[left][-1], left + 1, order[left + 1][0])
+        return total
+
+    for _ in range(SWAP_PASSES):
+        moved = False
+        for column in range(columns):
+            line = order[column]
+            for first in range(len(line)):
+                for second in range(first + 1, len(line)):
+                    before = cost(column)
+                    line[first], line[second] = line[second], line[first]
+                    if cost(column) < before - 1e-9:
+                        moved = True
+                    else:
+                        line[first], line[second] = line[second], line[first]
+        if not moved:
+            break
+    return order
+
+
 def capacitor_array(layout, weights, w, l=None, name=None):
     l = w if l is None else l
     weights = list(weights)
@@ -94,14 +136,18 @@ def capacitor_array(layout, weights, w, l=None, name=None):
     rows, columns, owner = place(weights)
     pitch_x, pitch_y = w + SPACE_UM, l + SPACE_UM
     tracks = {}
-    for column in range(columns):
-        present = sorted({owner[(row, column)] for row in range(rows)}, key=str)
+    for column, present in enumerate(order_tracks(weights, rows, columns, owner)):
         room = int((w + 2 * rules["MIM.c"] + rules["M4.b"]) / TRACK_PITCH_UM + 1e-6)
         if len(present) > room:
             raise RuleError(f"w = {w} um leaves room for {room} metal4 tracks under a column, and column {column} needs {len(present)} (SG13G2 Layout Rules, rules M4.a and M4.b)")
-        first = column * pitch_x + snap_down((w - (len(present) * TRACK_PITCH_UM - rules["M4.b"])) / 2)
+
+        # Tracks are spread evenly under the plates rather than packed, because neighbouring
+        # weights' tracks run side by side for most of the column.
+        span = w + 2 * rules["MIM.c"]
+        step = max(snap_down(span / len(present)), TRACK_PITCH_UM)
+        first = column * pitch_x - rules["MIM.c"] + snap_down((span - (len(present) - 1) * step - TRACK_UM) / 2)
         for slot, number in enumerate(present):
-            tracks[(column, number)] = first + slot * TRACK_PITCH_UM
+            tracks[(column, number)] = round(first + slot * step, 6)
 
     cell = layout.create_cell(name)
     canvas = Canvas(cell)
@@ -173,7 +219,13 @@ def capacitor_array(layout, weights, w, l=None, name=None):
     # metal4 tracks down to one metal3 bus a weight, pins on the left
     numbers = range(len(weights))
     bus_top = outer.bottom - rules["M4.b"] - rules["V3.c1"]
-    bus = {number: bus_top - number * BUS_PITCH_UM for number in numbers}
+    bus, y = {}, bus_top
+    for number in numbers:
+        # unequal weights switch apart, so their buses are a spare pitch apart
+        if number and weights[number] != weights[number - 1]:
+            y -= BUS_PITCH_UM
+        bus[number] = round(y, 6)
+        y -= BUS_PITCH_UM
     pin_left = outer.left - PIN_UM
     for (column, number), x in tracks.items():
         top = reach[(column, number)]

@@ -12,10 +12,14 @@ balanced PA.
 | `pelac.primitives.guard_ring` | a closed, contacted ptap ring in Metal1 |
 | `pelac.primitives.capacitor_array` | a common-centroid cap_cmim array of given weights with a ring of dummies |
 
+The tank's switched array (three binary bits and seven unary units of 8 LSB, with gate
+ramps) and the thermometer decoder of its three MSBs are proof cells drawn from these
+(doc/switched_array.rst).
+
 Sizes are given in µm under the kit's names: `w` is the total width of `ng` fingers, as in
 the kit's devices and xschem symbols. Each primitive returns its cell and its ports (name to
 layer and box), and draws one cell for one set of sizes in a layout. doc/primitives.rst is
-the reference. `pelac.devices` also draws sg13_lv_nmos, cap_cmim and rppd devices, and
+the reference. `pelac.devices` also draws sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd devices, and
 `pelac.sizing` sizes the tank (doc/sizing.rst).
 
 ## Tools
