@@ -84,9 +84,108 @@ exactly 95° at the worse capacitor corner (cap_bcs). The ``tank`` bench of
 every corner and at 125 °C, and the signoff run of that configuration for this record gave
 95.03° at cap_bcs and 125 °C (row ``tank_range_low_q``), with C_min, C_max, the LSB and the
 range within 0.13 % of the sizing (rows ``sizing_*``). The chapter Tank sizing of the manual gives the figures.
+The capacitor array's tracks were later spread against the coupling between weights (below),
+which raised its off-state capacitance and lowered its step, so ``ARRAY_OFF_F`` and
+``UNIT_STEP`` were read again (73.7 fF and 0.960) and the unit grew to 2.695 µm; the signoff
+run of this issue gave 95.10°.
 The spiral is not built yet, so L and Q are the plan's and not a model's, and the switches
 of the array are ideal, so the switch loss that the 5° margin is kept for is not in these
 runs.
+
+Switched array of R-2
+---------------------
+
+Both cures were built at array level from the project's own devices and compared in
+``studies/carry_steps`` (its README gives the method and every run): the binary array with
+its bottom plates at a VB that puts every switch's half point at VDD/2, and three binary
+LSBs with seven unary units of 8 LSB. Each line's gate ramps through a 208 kΩ rppd and a
+cap_cmim over about 0.41 µs at tt in these schematic runs, and each array sat in a tank
+with the plan's L and Q, driven by a fixed current, at tt, ss and ff, for the steps 31 to
+32, 15 to 16 and 47 to 48 both ways.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cure
+     - worst phase outside the span
+     - worst capacitance outside the span
+     - peak conductance a side
+     - cost a simulated µs
+     - MOS, rppd, cap_cmim
+   * - binary, half point at VDD/2
+     - 73.9° (ff, 32 to 31)
+     - 24.3 LSB above (ff), 24.0 LSB below (ss)
+     - 5.8 mS
+     - 18.7 to 23.3 s
+     - 6, 18, 18
+   * - three binary, seven unary of 8 LSB
+     - 22.8° (tt, 32 to 31)
+     - 6.8 LSB above (ff)
+     - 1.4 mS
+     - 30.6 to 34.0 s
+     - 10, 30, 30, and 40 MOS in the decoder
+
+The unary cure is chosen, because its phase excursion at its worst corner is the lower by
+far. Its cost does not decide it: the binary array alone already costs more than the 18 s a
+simulated µs to which the whole extracted block is held for a CI run on 2 cores, and the
+unary array adds about 57 core-minutes to the 195 of the budget, which on 8 cores is about
+7 minutes of wall time. The decoder is the cell ``thermometer3`` of its own, 40 devices,
+49 s a simulated µs when run alone, and none of it enters the block's runs. About 40 % of
+the array's cost is its 30 rppd, which the budget's 0.9 s a MOS device does not count.
+The chosen array is drawn and signed off as ``switched_array`` (chapter Switched array and
+decoder). With this cure the MSB fault halves lines U3 to U6, the four unary units that
+only a set D5 closes, in the array's schematic and its layout generator together, which
+takes 16 LSB off the top of the range.
+
+Neither cure holds the 5° of ``lsb_step_phase``. The unary array's switches, with their
+bottom plates at VSS, give half their capacitance well below VDD/2 (133 mV on the plates
+moves that point there at tt), so where the ramps cross, the rising unit and the falling
+7 LSB are both mostly on, and the array rises by 5.2 to 6.8 LSB for 116 to 138 ns at every
+corner. The plan's dip of 0.64 LSB assumed the half point at VDD/2. Moved there at tt by a
+fixed ratio of the supply, the unary array stays within 0.45 LSB at tt but dips 4.7 LSB at
+ss and peaks 5.4 LSB at ff (20.2° at ff in the tank), because a fixed ratio does not follow
+the switches' threshold. This is finding R-11 below.
+
+Drawn, the array also showed that the coupling between the bottom plates of neighbouring
+weights inside the capacitor array breaks its linearity: with the tracks packed at
+minimum pitch, the static step from code 31 to 32 of the extracted cell was 2.5 LSB, and
+removing only those couplings from the extraction gave 1.3 LSB. The capacitor array now
+spreads its tracks, orders them and parts unequal weights' buses, and the step is
+1.37 LSB at every corner (row ``swa_carry``).
+
+Findings of the switched-array work
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 29 26 8
+
+   * - finding
+     - failing case
+     - change to the plan
+     - closed by
+     - state
+   * - R-11
+     - The unary cure's switches reach half their capacitance below VDD/2, so on every
+       carry the array rises by 5 to 7 LSB for about 130 ns, 22.8° of phase at tt in the
+       carry-step study. A bias at a fixed ratio of the supply helps only at the corner it
+       was set at.
+     - The step between codes either keeps the lines from overlapping (the logic that sets
+       the code releases the falling lines first, by about the ramp time) or sets the
+       bottom plates' level from a replica of the switch, so the half point follows
+       VDD/2 at every corner. The block issue chooses, with the cost of each.
+     - ``lsb_step_phase`` and ``lsb_step_overshoot`` in the step bench at every corner
+       point
+     - open
+   * - R-12
+     - The switched array at code 0 adds 382 fF a side (extracted, tt), where the plan's
+       fixed capacitance of under 0.84 pF a side assumed ideal switches. The tank's sizing
+       leaves 430 fF a side for the pair, the detector, the PA driver's gates, the spiral
+       and the wiring.
+     - The core's drawing holds those parts to 430 fF a side at tt, or the ratio is sized
+       again with the larger C_min.
+     - the core's open-loop study and the ``phase_range`` row
+     - open
 
 Lesser points
 -------------
@@ -147,8 +246,8 @@ that folder), and all three hold for the plan. Each is kept as a row of
        of 0.64 LSB and a peak conductance of 2.1 mS in the study); its decoder's cost in a
        transient step must be measured against the CI budget. The step bench adds the
        steps 31 to 32 and 32 to 31, about 2 µs a corner point.
-     - ``lsb_step_phase`` and ``lsb_step_overshoot``; open until the switched array and
-       the step bench
+     - ``lsb_step_phase`` and ``lsb_step_overshoot``; cure chosen (below), both rows
+       open until the step bench
    * - R-3
      - INP drives the device whose drain is OUTN, so the output rises with the input and the
        block does not invert. In ``output_polarity.sp`` the phase at resonance is −3.8°,
@@ -164,8 +263,8 @@ Review of the revised plan
 --------------------------
 
 Seven more cases came from later readings of the plan and from hand calculation, and R-10
-from a cost probe of an extracted proof cell. The plan has been changed for each, but no run
-of the project's has checked any of them yet, so all seven are open.
+from a cost probe of an extracted proof cell. The plan has been changed for each. Only R-8's
+study has been run since, so all seven are open.
 
 .. list-table::
    :header-rows: 1
@@ -223,7 +322,7 @@ of the project's has checked any of them yet, so all seven are open.
      - The decoder can be a cell of its own, signed off separately and placed ahead of the
        block. The switched-array study weighs the two cures with the cost of each counted.
      - the switched-array study with both cures' cost, and the step bench
-     - open
+     - study run (Switched array of R-2); open until the step bench
    * - R-9
      - The swing is A = (c − r)·V_REF / s, so the spread of s from 0.52 to 0.58 over the
        corners moves it by +5.8 and −5.2 % against a ±3 % budget line, and by 12.8 % in all

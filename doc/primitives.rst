@@ -327,22 +327,26 @@ compared with its share of the array's total.
      - largest share error
    * - cap_array3
      - weights 1, 2 and 4 of 4 µm units in a 3 × 3 grid, two spares, 16 dummies
-     - 29.64 × 33.22
-     - 984.6
-     - 78.2
-     - 25.25, 50.39, 100.7
+     - 29.64 × 34.24
+     - 1014.9
+     - 63.0
+     - 25.26, 50.40, 100.7
      - 0.27 % (weight 1, ff)
    * - cap_array6
-     - weights 1 to 32 of 2.685 µm units in a 7 × 9 grid, 36 dummies, the tank's sized LSB
-     - 47.81 × 44.67
-     - 2136.1
-     - 349.2
-     - 11.69, 23.36, 46.74, 93.39, 186.5, 373.2
-     - 0.25 % (weight 1, ff)
+     - weights 1 to 32 of 2.695 µm units in a 7 × 9 grid, 36 dummies, the tank's sized LSB
+     - 47.93 × 47.32
+     - 2267.6
+     - 249.2
+     - 11.76, 23.56, 47.05, 94.09, 188.0, 375.8
+     - 0.30 % (weight 2, ff)
 
 The project's rows hold every weight within 1 % of its share at every corner. A unit of
-cap_array6 is 11.69 fF from B, against 11.24 fF of its cap_cmim model, because the
+cap_array6 is 11.76 fF from B, against 11.32 fF of its cap_cmim model, because the
 TopMetal1 sheet also covers the margin of its Metal5 plate.
+
+The proof cells ``switched_array`` and ``thermometer3`` are the tank's switched array and
+its decoder, drawn from these primitives and devices; the chapter Switched array and
+decoder gives their design and figures.
 
 The kit's KLayout LVS reads devices only from M, C and R lines, while ngspice needs the
 kit's sg13_lv_nmos, cap_cmim and rppd as subcircuit calls. ``pelac.lvs`` therefore gives

@@ -77,7 +77,7 @@ cap_array6 and must be read again when the array's drawing changes.
      - 2.695 µm
 
 The plan expects about 110° at the typical corner. The sizing gives 125.2° there with the
-spiral at its model's resistance. With the 30 % excess, the ``tank`` bench reads 114.7° at
+spiral at its model's resistance. With the 30 % excess, the ``tank`` bench reads 114.8° at
 27 °C.
 
 Check against ngspice
@@ -102,28 +102,28 @@ temperature and capacitor corner. The figures below are from the signoff run of
      - LSB (fF)
      - range
    * - tt, 27 °C
-     - 812.35
-     - 1496.4
-     - 10.858
-     - 114.74°
+     - 812.57
+     - 1497.8
+     - 10.877
+     - 114.82°
    * - tt, 125 °C
-     - 812.35
-     - 1496.7
-     - 10.862
-     - 100.55°
+     - 812.57
+     - 1498.1
+     - 10.881
+     - 100.63°
    * - ss (cap_wcs), 125 °C
-     - 812.65
-     - 1564.8
-     - 11.939
-     - 104.93°
+     - 812.92
+     - 1566.7
+     - 11.965
+     - 105.02°
    * - ff (cap_bcs), 125 °C
-     - 811.99
-     - 1428.5
-     - 9.786
-     - 95.03°
+     - 812.15
+     - 1429.4
+     - 9.798
+     - 95.10°
 
-Over all runs the largest differences from the sizing are 0.04 % for C_min, 0.04 % for
-C_max, 0.12 % for the LSB and 0.06 % for the range, against the 10 % of the rows
+Over all runs the largest differences from the sizing are 0.07 % for C_min, 0.08 % for
+C_max, 0.11 % for the LSB and 0.05 % for the range, against the 10 % of the rows
 ``sizing_cmin``, ``sizing_cmax``, ``sizing_lsb`` and ``sizing_range``. The row
 ``tank_range_low_q`` holds the range at 125 °C to at least 95°. The tests hold equation (1)
 against a hand calculation (1.1727 pF a side at 2.4 GHz and 7.5 nH) and the bench's

@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import subprocess
 from pathlib import Path
@@ -58,3 +59,11 @@ def assert_ports_are_pins(drawn):
     for text, port in ports.items():
         assert labelled[text] == {(port.layer, port.box)}
         assert set(labels(cell, port.layer)[text]) == {"text", "pin"}
+
+
+def load_generator(cell):
+    path = Path(__file__).resolve().parents[1] / "design" / "primitives" / f"{cell}.py"
+    spec = importlib.util.spec_from_file_location(f"{cell}_cell", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

@@ -1,10 +1,9 @@
-import importlib.util
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from kit import assert_ports_are_pins, kit_drc
+from kit import assert_ports_are_pins, kit_drc, load_generator
 from pelac import centroid, lvs, sizing
 from pelac.devices import new_layout
 from pelac.primitives.capacitor_array import capacitor_array
@@ -16,9 +15,7 @@ SCHEMATIC = ROOT / "design" / "primitives" / f"{CELL}.spice"
 INPUTS = ["D0", "D1", "D2", "U0", "U1", "U2", "U3", "U4", "U5", "U6"]
 PORTS = ["P", "N"] + INPUTS + ["VSS"]
 
-spec = importlib.util.spec_from_file_location("switched_array_cell", ROOT / "design" / "primitives" / f"{CELL}.py")
-generator = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(generator)
+generator = load_generator(CELL)
 
 
 @pytest.fixture(scope="module")

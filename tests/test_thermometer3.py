@@ -1,4 +1,3 @@
-import importlib.util
 import os
 import re
 import shutil
@@ -8,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from kit import assert_ports_are_pins, kit_drc, region
+from kit import assert_ports_are_pins, kit_drc, load_generator, region
 from pelac import lvs
 from pelac.devices import new_layout
 
@@ -20,9 +19,7 @@ PORTS = ["D3", "D4", "D5", "U0", "U1", "U2", "U3", "U4", "U5", "U6", "VDD", "VSS
 VDD_V = 1.2
 FIGURES = ["thermo_low_max_mv", "thermo_high_min_pct"]
 
-spec = importlib.util.spec_from_file_location("thermometer3_cell", ROOT / "design" / "primitives" / f"{CELL}.py")
-generator = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(generator)
+generator = load_generator(CELL)
 
 
 @pytest.fixture(scope="module")
