@@ -122,7 +122,10 @@ def unary_vb_array():
 def read_json(path):
     if not path.is_file():
         raise StudyError(f"{path} is missing; make runs it first")
-    return json.loads(path.read_text())
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise StudyError(f"{path} cannot be read: {error}") from None
 
 
 def digest(path):

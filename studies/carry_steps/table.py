@@ -37,6 +37,14 @@ def tank_figures(run, back):
             "cost_s_per_us": run["wall_s"] / run["simulated_us"]}
 
 
+def worst(rows, cure):
+    """The corner and figures of a cure's largest phase excursion, above or below."""
+    mine = [(corner, figures) for name, corner, _, _, figures in rows if name == cure]
+    if not mine:
+        raise StudyError(f"no runs of {cure}")
+    return max(mine, key=lambda item: max(item[1]["phase_above_deg"], item[1]["phase_below_deg"]))
+
+
 def ramp_range(cure, corner):
     lines = read_run(BUILD / f"ramp_{cure}_{corner}" / "ramp.json", cure)["lines"]
     values = [value * 1e9 for edges in lines.values() for value in edges.values()]
@@ -81,10 +89,9 @@ def main():
 
     print()
     for cure, label in CURES.items():
-        mine = [(corner, f) for c, corner, _, _, f in rows if c == cure]
-        corner, worst = max(mine, key=lambda item: max(item[1]["phase_above_deg"], item[1]["phase_below_deg"]))
-        costs = [f["cost_s_per_us"] for _, f in mine]
-        print(f"{label}: worst phase excursion {max(worst['phase_above_deg'], worst['phase_below_deg']):.2f} deg "
+        corner, figures = worst(rows, cure)
+        costs = [f["cost_s_per_us"] for c, _, _, _, f in rows if c == cure]
+        print(f"{label}: worst phase excursion {max(figures['phase_above_deg'], figures['phase_below_deg']):.2f} deg "
               f"at {corner}, cost {min(costs):.1f} to {max(costs):.1f} s/µs")
     print(f"largest residual at the end of a run = {max(abs(f['residual_deg']) for *_, f in rows):.3f} deg")
     print(f"largest drift before the step = {max(abs(f['drift_deg']) for *_, f in rows):.4f} deg")
