@@ -162,7 +162,7 @@ generator together, and the step from 31 to 32 falls to about −2.6 LSB, which 
 The step from 31 to 32 is 1.37 LSB where the schematic gives 1.13, because the bottom
 plates of neighbouring weights couple inside the arrays and along the bias fan-out; the
 capacitor array now spreads its tracks, which took the step down from 2.5 LSB. The D0 line
-ramps 4 to 6 % faster than a unary line, because its gate wiring is shorter than the 78 fF
+ramps 3.6 to 5.7 % faster than a unary line, because its gate wiring is shorter than the 78 fF
 that the sizing assumes for every line. Magic writes the ten switches as 63 finger
 devices, while the kit's KLayout LVS netlist holds ten.
 
