@@ -151,7 +151,7 @@ weights inside the capacitor array breaks its linearity: with the tracks packed 
 minimum pitch, the static step from code 31 to 32 of the extracted cell was 2.5 LSB, and
 removing only those couplings from the extraction gave 1.3 LSB. The capacitor array now
 spreads its tracks, orders them and parts unequal weights' buses, and the step is
-1.37 LSB at every corner (row ``swa_carry``).
+1.36 to 1.37 LSB at every corner (row ``swa_carry``).
 
 Findings of the switched-array work
 -----------------------------------
@@ -178,11 +178,11 @@ Findings of the switched-array work
        point
      - open
    * - R-12
-     - The switched array at code 0 adds 382 fF a side (extracted, tt), where the plan's
+     - The switched array at code 0 adds 384 fF a side (extracted, tt), where the plan's
        fixed capacitance of under 0.84 pF a side assumed ideal switches. The tank's sizing
-       leaves 430 fF a side for the pair, the detector, the PA driver's gates, the spiral
+       leaves 428 fF a side for the pair, the detector, the PA driver's gates, the spiral
        and the wiring.
-     - The core's drawing holds those parts to 430 fF a side at tt, or the ratio is sized
+     - The core's drawing holds those parts to 428 fF a side at tt, or the ratio is sized
        again with the larger C_min.
      - the core's open-loop study and the ``phase_range`` row
      - open

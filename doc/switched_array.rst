@@ -54,31 +54,31 @@ Code c closes Dk when bit k of c is set and Uk when (c >> 3) > k.
      - 1
      - 4 µm, 1 finger
      - 0.5 × 50 µm
-     - 24.45 µm square
+     - 24.83 µm square
    * - D1
      - 2
      - 8 µm, 2 fingers
      - 0.5 × 100 µm
-     - 24.375 µm square
+     - 24.75 µm square
    * - D2
      - 4
      - 16 µm, 4 fingers
      - 0.5 × 200 µm
-     - 24.215 µm square
+     - 24.595 µm square
    * - U0 to U6
      - 8 each
      - 32 µm, 8 fingers
      - 0.5 × 400 µm
-     - 23.89 µm square
+     - 24.275 µm square
 
 Every switch has L = 0.13 µm and 4 µm fingers, so its on-resistance and its junctions
 scale with its weight. A bias rppd's body capacitance loads its bottom plate, so its
 length follows the weight up to the unary unit's 400 µm (208 kΩ); with 400 µm on every
 line the schematic's step from code 31 to 32 read 2.5 LSB instead of 1.1. The ramp
 capacitors make every gate node equal: the cap_cmim plus the switch's gate (1.46 fF/µm,
-from a probe at tt) plus 78 fF of gate wiring read from the extraction.
+from a probe at tt) plus 50 fF of gate wiring read from the extraction.
 
-The cell is 469.5 × 117.6 µm. The switches sit in one row inside a ptap ring between the
+The cell is 473.5 × 120.0 µm. The switches sit in one row inside a ptap ring between the
 two arrays, each drawn as two halves with drain and source exchanged so that both sides
 of a line see the same diffusion. The resistors lie in a strip of parallel bodies to the
 right, and the ramp capacitors in a row above it.
@@ -89,15 +89,15 @@ Sizing
 ``pelac.sizing`` sizes the array from the tank's LSB. The unit is
 ``switched_unit_side(tank)``, the cap_cmim whose step a side with its switch is one LSB;
 the step is ``SWITCHED_STEP`` = 0.671 of the unit's model and the capacitance a side at
-code 0 is ``SWITCHED_OFF_F`` = 382 fF, both read from the extracted cell at tt. That gives a
+code 0 is ``SWITCHED_OFF_F`` = 384 fF, both read from the extracted cell at tt. That gives a
 3.235 µm unit for the LSB of 10.87 fF. The ramps are sized for 0.45 µs from 10 to 90 %,
 ln 9 times the rppd's 208 kΩ times the gate node. Both sized figures are held against
 ngspice on the extraction within 10 % at tt (rows ``sizing_switched_lsb`` and
 ``sizing_switched_ramp``).
 
-At code 0 the array adds 382 fF a side, of the 812 fF of C_min that the tank's sizing
-allows, which leaves 430 fF for the pair, the detector, the PA driver's gates, the
-spiral and the wiring. The block's issue must hold the rest of the tank to that.
+At code 0 the array adds 384 fF a side, of the 812 fF of C_min that the tank's sizing
+allows, which leaves 428 fF for the pair, the detector, the PA driver's gates, the
+spiral and the wiring. The core must hold the rest of the tank to that (R-12).
 
 Results
 ~~~~~~~
@@ -121,35 +121,35 @@ The capacitance is a side, twice that between P and N.
      - unary ramp (ns)
      - D0 ramp (ns)
    * - tt, 27 °C, 1.2 V
-     - 381.7
-     - 778.6
-     - 793.5
+     - 383.8
+     - 778.8
+     - 793.7
      - 1073.3
-     - 10.98
-     - 1.365
-     - 51.4
-     - 450.6
-     - 429.9
-   * - ss, 125 °C, 1.08 V
-     - 396.4
-     - 837.5
-     - 854.2
-     - 1171.4
-     - 12.30
+     - 10.94
      - 1.363
+     - 51.4
+     - 449.2
+     - 440.1
+   * - ss, 125 °C, 1.08 V
+     - 398.6
+     - 837.8
+     - 854.5
+     - 1171.4
+     - 12.27
+     - 1.361
      - 31.4
      - 547.4
-     - 527.5
+     - 540.4
    * - ff, −40 °C, 1.32 V
-     - 367.6
-     - 718.8
-     - 732.0
+     - 369.6
+     - 719.0
+     - 732.2
      - 974.5
-     - 9.63
-     - 1.371
-     - 70.5
-     - 368.8
-     - 347.7
+     - 9.60
+     - 1.370
+     - 70.6
+     - 366.5
+     - 355.6
 
 The rows hold each code's capacitance within 20 % of pelac.sizing's line (the MIM
 corners and the switches' spread), the step from 31 to 32 within 0.5 to 1.5 LSB, the Q at
@@ -159,12 +159,14 @@ tt, with the rppd and MIM corners around it). The planted fault
 generator together, and the step from 31 to 32 falls to about −2.6 LSB, which fails
 ``swa_carry``.
 
-The step from 31 to 32 is 1.37 LSB where the schematic gives 1.13, because the bottom
-plates of neighbouring weights couple inside the arrays and along the bias fan-out; the
-capacitor array now spreads its tracks, which took the step down from 2.5 LSB. The D0 line
-ramps 3.6 to 5.7 % faster than a unary line, because its gate wiring is shorter than the 78 fF
-that the sizing assumes for every line. Magic writes the ten switches as 63 finger
-devices, while the kit's KLayout LVS netlist holds ten.
+The step from 31 to 32 is 1.36 to 1.37 LSB where the schematic gives 1.13. With the
+capacitor array's tracks packed at minimum pitch it was 2.5 LSB, from the coupling between
+the bottom plates of neighbouring weights inside the arrays; the tracks are now spread.
+Spacing the cell's own bias fan-out, which cut its share of that coupling from 51 to 41 fF
+a side, left the step unchanged, so the rest lies inside the arrays. The D0 line ramps
+1.3 to 3.0 % faster than a unary line, because its gate wiring is shorter than the 50 fF
+that the sizing takes for every line. Magic writes the ten switches as 63 finger devices,
+while the kit's KLayout LVS netlist holds ten.
 
 Thermometer decoder
 -------------------

@@ -16,7 +16,7 @@ UNIT_STEP = 0.960
 # the extracted switched array at tt: a unit's step a side against its cap_cmim model with
 # switches of SWITCH_W_PER_LSB_UM, and its capacitance a side at code 0
 SWITCHED_STEP = 0.671
-SWITCHED_OFF_F = 382e-15
+SWITCHED_OFF_F = 384e-15
 SWITCH_W_PER_LSB_UM = 4.0
 SWITCH_L_UM = 0.13
 
@@ -29,7 +29,7 @@ RAMP_TIME_S = 0.45e-6
 UNARY_WEIGHT = 8
 
 # gate wiring of a unary line in the extracted array at tt, mostly its neighbours' lines
-RAMP_WIRING_F = 78e-15
+RAMP_WIRING_F = 50e-15
 
 # sg13_lv_nmos gate at half the supply, 4 um fingers, from a probe at tt
 SWITCH_GATE_F_PER_UM = 1.46e-15

@@ -35,7 +35,10 @@ WIRE_PITCH_UM = BUS_PITCH_UM
 JOG_UM = rules["M2.a"]
 SWITCH_GAP_UM = JOG_UM + 2 * (rules["M2.e"] + 0.01)
 RAIL_GAP_UM = rules["M2.e"]
-RISER_PITCH_UM = WIRE_UM + rules["M2.e"]
+# neighbouring lines' turns, gate risers and ramp capacitor tracks are three spaces apart
+TURN_PITCH_UM = WIRE_UM + 3 * rules["M2.b"]
+RISER_PITCH_UM = WIRE_UM + 3 * rules["M4.b"]
+CAP_TRACK_PITCH_UM = WIRE_UM + 3 * rules["M3.b"]
 # rows of resistors abut their pSD and EXTBlock, which would otherwise need pSD.b and EXTB.b
 RESISTOR_PITCH_UM = round(sizing.RAMP_W_UM + 2 * max(rules["Rppd.b"], rules["Rppd.d"]), 6)
 HEAD_REACH_UM = 0.85
@@ -194,7 +197,6 @@ def draw(layout):
         strap = array.ports["B"].box.transformed(trans)
         ports[name] = canvas.pin("TopMetal2", strap.left, strap.bottom, strap.right, strap.top, name)
     extent = array.cell.dbbox()
-    column_right = extent.right
 
     # drains down to P, sources up to N
     for line, placed in enumerate(switches):
@@ -205,24 +207,6 @@ def draw(layout):
             canvas.rect("Metal2", rail.left, min(far, near), rail.right, max(far, near))
             for left, right in row_of_cuts(rail.left, rail.right, rules["V2.a"], rules["V2.b"], rules["V2.c1"]):
                 via(canvas, "Via2", (left + right) / 2, bus.center().y)
-
-    # gate jogs in the gaps: even lines from the bottom bar on the right, odd from the top bar on the left
-    risers = {line: round(snap_up(column_right + CLEAR_UM) + line * RISER_PITCH_UM, 6) for line in lines}
-    for line, placed in enumerate(switches):
-        below = line % 2 == 0
-        bar = placed["bottom" if below else "top"]
-        jog = round(placed["D"].right + SWITCH_GAP_UM / 2 if below else placed["D"].left - SWITCH_GAP_UM / 2, 6)
-        pad = rules["V1.a"] / 2 + rules["V1.c1"]
-        if below:
-            canvas.rect("Metal1", bar.right, bar.bottom, jog + pad, bar.top)
-        else:
-            canvas.rect("Metal1", jog - pad, bar.bottom, bar.left, bar.top)
-        via(canvas, "Via1", jog, bar.center().y)
-        track = tracks[line]
-        reach = rules["V1.a"] / 2 + rules["M2.c1"]
-        canvas.rect("Metal2", jog - JOG_UM / 2, min(bar.center().y, track) - reach, jog + JOG_UM / 2, max(bar.center().y, track) + reach)
-        via(canvas, "Via2", jog, track)
-        canvas.rect("Metal3", jog - WIRE_UM / 2, track - WIRE_UM / 2, risers[line] + WIRE_UM, track + WIRE_UM / 2)
 
     # Resistor strip: bias of N above the middle from bus 9 outwards, of P mirrored below, the
     # ramps above both. Rows of unequal length are a row apart, because a shorter row's head
@@ -244,8 +228,10 @@ def draw(layout):
         first_ramp += 1
     ramp_rows = {line: row_y(first_ramp + line) for line in lines}
 
-    # Bias lines fan out from the buses in metal3. Lines that move away from the switches turn
-    # first, the outermost first, then the others, the innermost first, so no two cross.
+    # Bias lines leave the buses just past the switch ring and turn in metal2, which the gate
+    # tracks cross, so the buses do not run side by side out to the gate risers. Lines that move
+    # away from the switches turn first, the outermost first, then the others, the innermost
+    # first, so no two cross.
     moves = {line: abs(bias_rows[("N", line)]) - abs(buses["N"][line].center().y) for line in lines}
     away = sorted((line for line in lines if moves[line] > 0), key=lambda line: line)
     towards = sorted((line for line in lines if moves[line] <= 0), key=lambda line: -line)
@@ -253,15 +239,34 @@ def draw(layout):
         for outer in towards:
             if outer < inner:
                 raise RuleError(f"bias line {inner} moves away from the switches past line {outer}, which moves towards them")
-    turn_start = snap_up(risers[len(WEIGHTS) - 1] + WIRE_UM + CLEAR_UM)
-    turns = {line: round(turn_start + order * WIRE_PITCH_UM, 6) for order, line in enumerate(away + towards)}
-    strip_left = snap_up(max(turns.values()) + WIRE_UM + rules["M3.b"] + HEAD_REACH_UM)
+    turn_start = snap_up(max(switches[-1]["D"].right, ring_right + TAP_MIN_UM) + CLEAR_UM)
+    turns = {line: round(turn_start + order * TURN_PITCH_UM, 6) for order, line in enumerate(away + towards)}
+    risers = {line: round(snap_up(max(turns.values()) + WIRE_UM + CLEAR_UM) + line * RISER_PITCH_UM, 6) for line in lines}
+    strip_left = snap_up(max(risers.values()) + WIRE_UM + rules["M3.b"] + HEAD_REACH_UM)
     for (name, line), y in bias_rows.items():
         bus = buses[name][line]
         turn = turns[line]
         canvas.rect("Metal3", bus.left, bus.bottom, turn + WIRE_UM, bus.top)
-        canvas.rect("Metal3", turn, min(bus.bottom, y - WIRE_UM / 2), turn + WIRE_UM, max(bus.top, y + WIRE_UM / 2))
-        canvas.rect("Metal3", turn, y - WIRE_UM / 2, strip_left - HEAD_INSIDE_UM, y + WIRE_UM / 2)
+        via(canvas, "Via2", turn + WIRE_UM / 2, bus.center().y)
+        canvas.rect("Metal2", turn, min(bus.bottom, y - WIRE_UM / 2), turn + WIRE_UM, max(bus.top, y + WIRE_UM / 2))
+        canvas.rect("Metal2", turn, y - WIRE_UM / 2, strip_left - HEAD_INSIDE_UM, y + WIRE_UM / 2)
+
+    # gate jogs in the gaps: even lines from the bottom bar on the right, odd from the top bar on the left
+    for line, placed in enumerate(switches):
+        below = line % 2 == 0
+        bar = placed["bottom" if below else "top"]
+        jog = round(placed["D"].right + SWITCH_GAP_UM / 2 if below else placed["D"].left - SWITCH_GAP_UM / 2, 6)
+        pad = rules["V1.a"] / 2 + rules["V1.c1"]
+        if below:
+            canvas.rect("Metal1", bar.right, bar.bottom, jog + pad, bar.top)
+        else:
+            canvas.rect("Metal1", jog - pad, bar.bottom, bar.left, bar.top)
+        via(canvas, "Via1", jog, bar.center().y)
+        track = tracks[line]
+        reach = rules["V1.a"] / 2 + rules["M2.c1"]
+        canvas.rect("Metal2", jog - JOG_UM / 2, min(bar.center().y, track) - reach, jog + JOG_UM / 2, max(bar.center().y, track) + reach)
+        via(canvas, "Via2", jog, track)
+        canvas.rect("Metal3", jog - WIRE_UM / 2, track - WIRE_UM / 2, risers[line] + WIRE_UM, track + WIRE_UM / 2)
 
     # resistors, PLUS head on the left
     rows = [(y, bias_lengths[WEIGHTS[line]], True) for (_, line), y in bias_rows.items()]
@@ -295,7 +300,7 @@ def draw(layout):
         ports[INPUTS[line]] = canvas.pin("Metal1", end - PIN_UM, y - HEAD_HALF_UM, end, y + HEAD_HALF_UM, INPUTS[line])
 
     # gate risers in metal4, to the ramp resistor and on to the ramp capacitor's track
-    cap_tracks = {line: round(snap_up(drop + stack + CLEAR_UM) + WIRE_UM / 2 + line * WIRE_PITCH_UM, 6) for line in lines}
+    cap_tracks = {line: round(snap_up(drop + stack + CLEAR_UM) + WIRE_UM / 2 + line * CAP_TRACK_PITCH_UM, 6) for line in lines}
     for line in lines:
         riser = risers[line]
         middle = riser + WIRE_UM / 2

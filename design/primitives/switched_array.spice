@@ -59,23 +59,23 @@ XRP9 BP9 VSS VSS rppd w=0.5u l=400u
 XRN9 BN9 VSS VSS rppd w=0.5u l=400u
 
 XR0 D0 G0 VSS rppd w=0.5u l=400u
-XCR0 G0 VSS cap_cmim w=24.45u l=24.45u
+XCR0 G0 VSS cap_cmim w=24.83u l=24.83u
 XR1 D1 G1 VSS rppd w=0.5u l=400u
-XCR1 G1 VSS cap_cmim w=24.375u l=24.375u
+XCR1 G1 VSS cap_cmim w=24.75u l=24.75u
 XR2 D2 G2 VSS rppd w=0.5u l=400u
-XCR2 G2 VSS cap_cmim w=24.215u l=24.215u
+XCR2 G2 VSS cap_cmim w=24.595u l=24.595u
 XR3 U0 G3 VSS rppd w=0.5u l=400u
-XCR3 G3 VSS cap_cmim w=23.89u l=23.89u
+XCR3 G3 VSS cap_cmim w=24.275u l=24.275u
 XR4 U1 G4 VSS rppd w=0.5u l=400u
-XCR4 G4 VSS cap_cmim w=23.89u l=23.89u
+XCR4 G4 VSS cap_cmim w=24.275u l=24.275u
 XR5 U2 G5 VSS rppd w=0.5u l=400u
-XCR5 G5 VSS cap_cmim w=23.89u l=23.89u
+XCR5 G5 VSS cap_cmim w=24.275u l=24.275u
 XR6 U3 G6 VSS rppd w=0.5u l=400u
-XCR6 G6 VSS cap_cmim w=23.89u l=23.89u
+XCR6 G6 VSS cap_cmim w=24.275u l=24.275u
 XR7 U4 G7 VSS rppd w=0.5u l=400u
-XCR7 G7 VSS cap_cmim w=23.89u l=23.89u
+XCR7 G7 VSS cap_cmim w=24.275u l=24.275u
 XR8 U5 G8 VSS rppd w=0.5u l=400u
-XCR8 G8 VSS cap_cmim w=23.89u l=23.89u
+XCR8 G8 VSS cap_cmim w=24.275u l=24.275u
 XR9 U6 G9 VSS rppd w=0.5u l=400u
-XCR9 G9 VSS cap_cmim w=23.89u l=23.89u
+XCR9 G9 VSS cap_cmim w=24.275u l=24.275u
 .ends
