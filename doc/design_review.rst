@@ -99,7 +99,7 @@ Both cures were built at array level from the project's own devices and compared
 ``studies/carry_steps`` (its README gives the method and every run): the binary array with
 its bottom plates at a VB that puts every switch's half point at VDD/2, and three binary
 LSBs with seven unary units of 8 LSB. Each line's gate ramps through a 208 kΩ rppd and a
-cap_cmim over about 0.41 µs at tt in these schematic runs, and each array sat in a tank
+cap_cmim over about 0.42 µs at tt in these schematic runs, and each array sat in a tank
 with the plan's L and Q, driven by a fixed current, at tt, ss and ff, for the steps 31 to
 32, 15 to 16 and 47 to 48 both ways.
 
@@ -113,23 +113,23 @@ with the plan's L and Q, driven by a fixed current, at tt, ss and ff, for the st
      - cost a simulated µs
      - MOS, rppd, cap_cmim
    * - binary, half point at VDD/2
-     - 73.9° (ff, 32 to 31)
-     - 24.3 LSB above (ff), 24.0 LSB below (ss)
+     - 74.0° (ff, 32 to 31)
+     - 24.3 LSB above (ff), 23.9 LSB below (ss)
      - 5.8 mS
-     - 18.7 to 23.3 s
+     - 19.8 to 25.8 s
      - 6, 18, 18
    * - three binary, seven unary of 8 LSB
      - 22.8° (tt, 32 to 31)
      - 6.8 LSB above (ff)
      - 1.4 mS
-     - 30.6 to 34.0 s
+     - 31.6 to 39.5 s
      - 10, 30, 30, and 40 MOS in the decoder
 
 The unary cure is chosen, because its phase excursion at its worst corner is the lower by
 far. Its cost does not decide it: the binary array alone already costs more than the 18 s a
 simulated µs to which the whole extracted block is held for a CI run on 2 cores, and the
-unary array adds about 57 core-minutes to the 195 of the budget, which on 8 cores is about
-7 minutes of wall time. The decoder is the cell ``thermometer3`` of its own, 40 devices,
+unary array adds about 60 core-minutes to the 195 of the budget, which on 8 cores is about
+8 minutes of wall time. The decoder is the cell ``thermometer3`` of its own, 40 devices,
 49 s a simulated µs when run alone, and none of it enters the block's runs. About 40 % of
 the array's cost is its 30 rppd, which the budget's 0.9 s a MOS device does not count.
 The chosen array is drawn and signed off as ``switched_array`` (chapter Switched array and
@@ -140,10 +140,10 @@ takes 16 LSB off the top of the range.
 Neither cure holds the 5° of ``lsb_step_phase``. The unary array's switches, with their
 bottom plates at VSS, give half their capacitance well below VDD/2 (133 mV on the plates
 moves that point there at tt), so where the ramps cross, the rising unit and the falling
-7 LSB are both mostly on, and the array rises by 5.2 to 6.8 LSB for 116 to 138 ns at every
+7 LSB are both mostly on, and the array rises by 5.2 to 6.8 LSB for 120 to 142 ns at every
 corner. The plan's dip of 0.64 LSB assumed the half point at VDD/2. Moved there at tt by a
 fixed ratio of the supply, the unary array stays within 0.45 LSB at tt but dips 4.7 LSB at
-ss and peaks 5.4 LSB at ff (20.2° at ff in the tank), because a fixed ratio does not follow
+ss and peaks 5.4 LSB at ff (20.1° at ff in the tank), because a fixed ratio does not follow
 the switches' threshold. This is finding R-11 below.
 
 Drawn, the array also showed that the coupling between the bottom plates of neighbouring

@@ -41,15 +41,15 @@ XRP5 BP5 VB VSS rppd w=0.5u l=1600u
 XRN5 BN5 VB VSS rppd w=0.5u l=1600u
 
 XR0 D0 G0 VSS rppd w=0.5u l=400u
-XCR0 G0 VSS cap_cmim w=24.45u l=24.45u
+XCR0 G0 VSS cap_cmim w=24.83u l=24.83u
 XR1 D1 G1 VSS rppd w=0.5u l=400u
-XCR1 G1 VSS cap_cmim w=24.375u l=24.375u
+XCR1 G1 VSS cap_cmim w=24.75u l=24.75u
 XR2 D2 G2 VSS rppd w=0.5u l=400u
-XCR2 G2 VSS cap_cmim w=24.215u l=24.215u
+XCR2 G2 VSS cap_cmim w=24.595u l=24.595u
 XR3 D3 G3 VSS rppd w=0.5u l=400u
-XCR3 G3 VSS cap_cmim w=23.89u l=23.89u
+XCR3 G3 VSS cap_cmim w=24.275u l=24.275u
 XR4 D4 G4 VSS rppd w=0.5u l=400u
-XCR4 G4 VSS cap_cmim w=23.23u l=23.23u
+XCR4 G4 VSS cap_cmim w=23.63u l=23.63u
 XR5 D5 G5 VSS rppd w=0.5u l=400u
-XCR5 G5 VSS cap_cmim w=21.85u l=21.85u
+XCR5 G5 VSS cap_cmim w=22.275u l=22.275u
 .ends
