@@ -290,6 +290,14 @@ def nmos_row(canvas, finger_w, l, heads, x0=0.0):
     return mos_row(canvas, finger_w, l, heads, x0, NMOS)
 
 
+def gate_bar(canvas, row, ng):
+    """One Metal1 bar over the top gate heads of a row, at least M1.d in area."""
+    first, last = row.head_metal(0, "top"), row.head_metal(ng - 1, "top")
+    width = last[2] - first[0]
+    height = max(first[3] - first[1], snap_up(rules["M1.d"] / width))
+    canvas.rect("Metal1", first[0], first[1], last[2], first[1] + height)
+
+
 def nmos(layout, w, l, ng=1, name=None):
     finger = check_nmos(w, l, ng)
     name = name or f"nmos_w{nm(w)}_l{nm(l)}_ng{ng}"
@@ -300,12 +308,7 @@ def nmos(layout, w, l, ng=1, name=None):
     cell = layout.create_cell(name)
     canvas = Canvas(cell)
     row = nmos_row(canvas, finger, l, ["top"] * ng)
-
-    # one metal1 bar over the gate heads
-    first, last = row.head_metal(0, "top"), row.head_metal(ng - 1, "top")
-    width = last[2] - first[0]
-    height = max(first[3] - first[1], snap_up(rules["M1.d"] / width))
-    canvas.rect("Metal1", first[0], first[1], last[2], first[1] + height)
+    gate_bar(canvas, row, ng)
     return keep(cell, "nmos", sizes, {}).cell
 
 
@@ -333,12 +336,7 @@ def pmos(layout, w, l, ng=1, name=None):
     cell = layout.create_cell(name)
     canvas = Canvas(cell)
     row = pmos_row(canvas, finger, l, ["top"] * ng)
-
-    # one metal1 bar over the gate heads
-    first, last = row.head_metal(0, "top"), row.head_metal(ng - 1, "top")
-    width = last[2] - first[0]
-    height = max(first[3] - first[1], snap_up(rules["M1.d"] / width))
-    canvas.rect("Metal1", first[0], first[1], last[2], first[1] + height)
+    gate_bar(canvas, row, ng)
 
     # NWell tie below the row, clear of the implant, the diffusion, the gate ends and the strips
     left, bottom, right, _ = row.activ
