@@ -2,7 +2,8 @@ switched array, gate ramps of the LSB line and of one unary line from a step at 
 
 * signoff supplies the models, temperature, {vdd} and the cell, so the deck does not run alone
 * the gates are probed inside the cell, so this bench runs on the clean layout only
-XR pr nr d0_r d1_r d2_r u0_r u1_r u2_r u3_r u4_r u5_r u6_r 0 switched_array
+XR pr nr d0_r d1_r d2_r u0_r u1_r u2_r u3_r u4_r u5_r u6_r vdd 0 switched_array
+VDD vdd 0 {vdd}
 VPR pr 0 {vdd}
 VNR nr 0 {vdd}
 Vd0_r d0_r 0 pulse(0 {vdd} 10n 1n 1n 5u 10u)

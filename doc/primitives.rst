@@ -420,7 +420,7 @@ cannot extract the spiral, and its LVS is the kit's KLayout deck (chapter Spiral
 measures 365.66 × 366.66 µm (134070 µm²) with 261.7 fF of wiring in the signoff run of this
 release.
 
-The proof cells ``switched_array`` and ``thermometer3`` are the tank's switched array and
+The proof cells ``switched_array`` and ``decoder`` are the tank's switched array and
 its decoder, drawn from these primitives and devices; the chapter Switched array and
 decoder gives their design and figures.
 

@@ -13,12 +13,27 @@ MIM_MIN_SIDE_UM = CMIM_MIN_SIDE_UM
 ARRAY_OFF_F = 73.7e-15
 UNIT_STEP = 0.960
 
-# the extracted switched array at tt: a unit's step a side against its cap_cmim model with
-# switches of SWITCH_W_PER_LSB_UM, and its capacitance a side at code 0
-SWITCHED_STEP = 0.671
-SWITCHED_OFF_F = 384e-15
-SWITCH_W_PER_LSB_UM = 4.0
+# the extracted switched array at tt, bottom plates on the tracking bias: a unit's step a side
+# against its cap_cmim model with switches of SWITCH_W_PER_LSB_UM, and its capacitance a side at code 0
+SWITCHED_STEP = 0.655
+SWITCHED_OFF_F = 413e-15
+SWITCH_W_PER_LSB_UM = 5.0
 SWITCH_L_UM = 0.13
+
+# tracking bias of the bottom plates: a replica switch finger follows a VDD/2 tap, and the
+# sink mirrors four fingers of its diode, which its own rppd feeds from VDD
+TRACKING_FOLLOWER_W_UM = SWITCH_W_PER_LSB_UM
+TRACKING_FOLLOWER_L_UM = SWITCH_L_UM
+TRACKING_FOLLOWER_FINGERS = 1
+TRACKING_SINK_W_UM = 25.0
+TRACKING_SINK_L_UM = 1.0
+TRACKING_SINK_FINGERS = 4
+TRACKING_DIODE_W_UM = 6.25
+TRACKING_DIODE_L_UM = 1.0
+TRACKING_DIODE_FINGERS = 1
+TRACKING_DIVIDER_L_UM = 400.0
+TRACKING_MIRROR_L_UM = 230.0
+TRACKING_DECOUPLING_UM = 20.0
 
 # gate ramps: rppd body of cornerRES.lib at res_typ, and 10 to 90 % of one RC
 RPPD_OHM_PER_SQUARE = 260.0

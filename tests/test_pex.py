@@ -46,7 +46,7 @@ def test_untied_substrate_becomes_ground():
 
 
 def test_internal_nets_and_continued_lines():
-    text = converted("thermometer3", "thermometer3_kpex.spice", PRIMITIVES / "thermometer3.spice")
+    text = converted("thermometer3", "thermometer3_kpex.spice", CASES / "thermometer3.spice")
     assert text.splitlines()[0] == ".subckt thermometer3 D3 D4 D5 U0 U1 U2 U3 U4 U5 U6 VDD VSS"
     devices = elements(text, "X")
     assert len(devices) == 40

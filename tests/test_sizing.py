@@ -195,6 +195,36 @@ def test_switched_unit_side(tank):
     assert sizing.mim_capacitance(side, side) * sizing.SWITCHED_STEP == pytest.approx(tank.lsb, rel=0.01)
 
 
+def test_switched_unit_side_as_drawn(tank):
+    assert sizing.switched_unit_side(tank) == 3.275
+
+
+@pytest.mark.parametrize("weight, width", [(1, 5.0), (2, 10.0), (4, 20.0), (8, 40.0)])
+def test_switch_width_in_proportion(weight, width):
+    assert sizing.switch_width(weight) == width
+
+
+# tracking bias
+
+def test_follower_is_one_switch_finger():
+    assert sizing.TRACKING_FOLLOWER_FINGERS == 1
+    assert sizing.TRACKING_FOLLOWER_W_UM == sizing.switch_width(1)
+    assert sizing.TRACKING_FOLLOWER_L_UM == sizing.SWITCH_L_UM
+
+
+def test_sink_mirrors_four_diode_fingers():
+    sink_finger = sizing.TRACKING_SINK_W_UM / sizing.TRACKING_SINK_FINGERS
+    diode_finger = sizing.TRACKING_DIODE_W_UM / sizing.TRACKING_DIODE_FINGERS
+    assert (sink_finger, sizing.TRACKING_SINK_L_UM) == (diode_finger, sizing.TRACKING_DIODE_L_UM)
+    assert sizing.TRACKING_SINK_W_UM / sizing.TRACKING_DIODE_W_UM == 4
+
+
+def test_tracking_resistors_by_hand():
+    assert 2 * sizing.rppd_resistance(sizing.RAMP_W_UM, sizing.TRACKING_DIVIDER_L_UM) == pytest.approx(416e3, rel=1e-9)
+    assert sizing.rppd_resistance(sizing.RAMP_W_UM, sizing.TRACKING_MIRROR_L_UM) == pytest.approx(119.6e3, rel=1e-9)
+    assert sizing.mim_capacitance(sizing.TRACKING_DECOUPLING_UM, sizing.TRACKING_DECOUPLING_UM) == pytest.approx(603.2e-15, rel=1e-9, abs=0)
+
+
 @pytest.mark.parametrize("weight, length", [(1, 50.0), (4, 200.0), (8, 400.0), (9, 400.0), (32, 400.0)])
 def test_bias_length_in_proportion_up_to_the_unit(weight, length):
     assert sizing.bias_length(weight) == length

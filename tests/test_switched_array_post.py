@@ -19,9 +19,9 @@ def test_reads_the_figures():
 
 
 def test_sized_ramp_against_hand_calculation():
-    # ln 9 x 260 ohm x 800 squares x (24.275 um cap_cmim + 32 um of gate + 50 fF of wiring)
-    mim = 1.5 * 24.275**2 + 0.04 * 4 * 24.275
-    hand = math.log(9) * 260 * 800 * (mim + 1.46 * 32 + 50) * 1e-15 * 1e9
+    # ln 9 x 260 ohm x 800 squares x (24.115 um cap_cmim + 40 um of gate + 50 fF of wiring)
+    mim = 1.5 * 24.115**2 + 0.04 * 4 * 24.115
+    hand = math.log(9) * 260 * 800 * (mim + 1.46 * 40 + 50) * 1e-15 * 1e9
     assert post.sized()["ramp_ns"] == pytest.approx(hand, rel=1e-6)
     assert hand == pytest.approx(450.0, abs=0.1)
 

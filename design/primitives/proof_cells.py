@@ -3,6 +3,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from decoder import decoder
 from pelac import sizing
 from pelac.devices import Canvas, new_layout
 from pelac.primitives.capacitor_array import capacitor_array
@@ -11,7 +12,6 @@ from pelac.primitives.pair import pair
 from pelac.primitives.spiral import spiral
 from pelac.technology import snap_down
 from switched_array import switched_array
-from thermometer3 import thermometer3
 
 RING_MARGIN_UM = 0.5
 STRAP_UM = 1.0
@@ -66,7 +66,7 @@ CELLS = {
     "pair_ring": pair_ring,
     "cap_array3": cap_array3,
     "cap_array6": cap_array6,
-    "thermometer3": thermometer3,
+    "decoder": decoder,
     "switched_array": switched_array,
     "spiral_ring": spiral_ring,
 }

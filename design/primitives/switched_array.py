@@ -27,8 +27,9 @@ NAME = "switched_array"
 WEIGHTS = (1, 2, 4) + (sizing.UNARY_WEIGHT,) * 7
 INPUTS = ("D0", "D1", "D2", "U0", "U1", "U2", "U3", "U4", "U5", "U6")
 
-# SG13G2 Layout Rules, rule Act.b
+# SG13G2 Layout Rules, rules Act.b and pSD.j
 ACTIV_SPACE_UM = rules["Act.b"]
+PSD_GATE_SPACE_UM = 0.30
 
 WIRE_UM = BUS_UM
 WIRE_PITCH_UM = BUS_PITCH_UM
@@ -53,6 +54,11 @@ TIE_UM = 0.4
 TIE_LENGTH_UM = 4.0
 PIN_UM = 1.0
 CLEAR_UM = 0.5
+DEVICE_GAP_UM = 1.0
+BAND_UM = 1.2
+BAND_GAP_UM = 0.8
+TRACKING_CLEAR_UM = 1.0
+VDD_BUS_UM = 0.5
 
 
 def label_layers():
@@ -127,6 +133,106 @@ def switch(layout, weight):
     return cell, ports
 
 
+def strip_nets(diode_fingers, sink_fingers):
+    # the diode's strips end on VSS, which the sink's first finger shares
+    diode = ["VSS" if (diode_fingers - k) % 2 == 0 else "BIAS" for k in range(diode_fingers + 1)]
+    return diode + ["VB" if k % 2 else "VSS" for k in range(1, sink_fingers + 1)]
+
+
+def tracking(layout):
+    follower_w = check_nmos(sizing.TRACKING_FOLLOWER_W_UM, sizing.TRACKING_FOLLOWER_L_UM, sizing.TRACKING_FOLLOWER_FINGERS)
+    diode_w = check_nmos(sizing.TRACKING_DIODE_W_UM, sizing.TRACKING_DIODE_L_UM, sizing.TRACKING_DIODE_FINGERS)
+    sink_w = check_nmos(sizing.TRACKING_SINK_W_UM, sizing.TRACKING_SINK_L_UM, sizing.TRACKING_SINK_FINGERS)
+    if (sink_w, sizing.TRACKING_SINK_L_UM) != (diode_w, sizing.TRACKING_DIODE_L_UM):
+        raise RuleError(f"the sink's fingers ({sink_w} / {sizing.TRACKING_SINK_L_UM} um) are not its diode's ({diode_w} / {sizing.TRACKING_DIODE_L_UM} um)")
+    cell = layout.create_cell(f"{NAME}_tracking")
+    canvas = Canvas(cell)
+    ports = {}
+
+    # follower, then the diode and the sink in one row
+    fingers = sizing.TRACKING_FOLLOWER_FINGERS
+    follower = nmos_row(canvas, follower_w, sizing.TRACKING_FOLLOWER_L_UM, ["top"] * fingers)
+    mirror_fingers = sizing.TRACKING_DIODE_FINGERS + sizing.TRACKING_SINK_FINGERS
+    mirror = nmos_row(canvas, diode_w, sizing.TRACKING_DIODE_L_UM, ["top"] * mirror_fingers, round(follower.activ[2] + DEVICE_GAP_UM, 6))
+    nets = list(zip(follower.strips, ["VDD" if k % 2 == 0 else "VB" for k in range(fingers + 1)]))
+    mirror_nets = list(zip(mirror.strips, strip_nets(sizing.TRACKING_DIODE_FINGERS, sizing.TRACKING_SINK_FINGERS)))
+    nets += mirror_nets
+
+    # follower gate pad for the tap
+    heads = [follower.head_metal(gate, "top") for gate in range(fingers)]
+    width = heads[-1][2] - heads[0][0]
+    height = snap_up(max(rules["V1.a"] + 2 * rules["V1.c1"], rules["M1.d"] / width))
+    tap = db.DBox(heads[0][0], heads[0][1], heads[-1][2], heads[0][1] + height)
+    canvas.rect("Metal1", tap.left, tap.bottom, tap.right, tap.top)
+    ports["TAP"] = tap
+
+    # mirror gate bar on the diode's drain
+    first, last = mirror.head_metal(0, "top"), mirror.head_metal(mirror_fingers - 1, "top")
+    left = min([first[0]] + [strip[0] for strip, net in mirror_nets if net == "BIAS"])
+    bar = db.DBox(left, first[1], last[2], first[3])
+    canvas.rect("Metal1", bar.left, bar.bottom, bar.right, bar.top)
+    for (strip_left, strip_right), net in mirror_nets:
+        if net == "BIAS":
+            canvas.rect("Metal1", strip_left, mirror.strip_top, strip_right, bar.bottom)
+    ports["BIAS"] = bar
+
+    # substrate ring and the mirror's sources
+    top = max(tap.top, bar.top) + rules["M1.e"]
+    margin = max(rules["Gat.c"] + rules["Gat.d"], PSD_GATE_SPACE_UM) + rules["pSD.c1"]
+    x0 = snap_down(follower.activ[0] - rules["pSD.d"] - rules["pSD.c1"])
+    x1 = snap_up(mirror.activ[2] + rules["pSD.d"] + rules["pSD.c1"])
+    y0, y1 = snap_down(-margin), snap_up(top)
+    ptap_ring(canvas, x0, y0, x1, y1, TAP_MIN_UM)
+    for (strip_left, strip_right), net in mirror_nets:
+        if net == "VSS":
+            canvas.rect("Metal1", strip_left, y0, strip_right, mirror.strip_bottom)
+
+    # VB band out on the right, VDD band out on the left
+    low = follower.strip_bottom + BAND_GAP_UM
+    bands = {"VB": (low, low + BAND_UM), "VDD": (low + BAND_UM + BAND_GAP_UM, low + 2 * BAND_UM + BAND_GAP_UM)}
+    outside = {"VB": x1 + TAP_MIN_UM + CLEAR_UM, "VDD": x0 - TAP_MIN_UM - CLEAR_UM}
+    for net, (bottom, top_edge) in bands.items():
+        strips = [strip for strip, strip_net in nets if strip_net == net]
+        if net == "VB":
+            box = db.DBox(strips[0][0], bottom, outside[net], top_edge)
+        else:
+            box = db.DBox(outside[net] - WIRE_UM, bottom, strips[-1][1], top_edge)
+        canvas.rect("Metal2", box.left, box.bottom, box.right, box.top)
+        for cut_bottom, cut_top in row_of_cuts(bottom, top_edge, VIA_UM, rules["V1.b"], rules["V1.c1"]):
+            for strip_left, strip_right in strips:
+                centre = (strip_left + strip_right) / 2
+                canvas.rect("Via1", centre - VIA_UM / 2, cut_bottom, centre + VIA_UM / 2, cut_top)
+        ports[net] = box
+
+    # VDD down to a stub under the ring
+    column = ports["VDD"]
+    stub_top = round(y0 - TAP_MIN_UM - rules["M1.e"], 6)
+    stub = db.DBox(column.left, stub_top - VDD_BUS_UM, column.right, stub_top)
+    canvas.rect("Metal2", column.left, stub.bottom, column.left + WIRE_UM, column.top)
+    canvas.rect("Metal1", stub.left, stub.bottom, stub.right, stub.top)
+    via(canvas, "Via1", column.left + WIRE_UM / 2, stub.center().y)
+    ports["VDD"] = stub
+
+    # VSS stack for a metal5 tab
+    stack = db.DBox(round(x1 - 2 * PAD_UM, 6), y0 - TAP_MIN_UM, round(x1 - PAD_UM, 6), y0)
+    via_stack(canvas, stack.left, stack.bottom, stack.right, stack.top, 1, 5)
+    ports["VSS"] = stack
+    ports["ring"] = db.DBox(x0 - TAP_MIN_UM, y0 - TAP_MIN_UM, x1 + TAP_MIN_UM, y1 + TAP_MIN_UM)
+    return cell, ports
+
+
+def top_plate_tap(canvas, centre, bottom, pad_bottom, cap_bottom):
+    via4_y = pad_bottom + 2 * rules["M5.c1"] + rules["V4.a"] / 2
+    canvas.rect("Metal4", centre - WIRE_UM / 2, bottom, centre + WIRE_UM / 2, via4_y + rules["V4.a"] / 2 + rules["M4.c1"])
+    canvas.rect("Metal5", centre - PAD_UM / 2, pad_bottom, centre + PAD_UM / 2, pad_bottom + PAD_HEIGHT_UM)
+    via(canvas, "Via4", centre, via4_y)
+    cut = rules["TV1.a"]
+    cut_top = pad_bottom + PAD_HEIGHT_UM - rules["TV1.c"]
+    canvas.rect("TopVia1", centre - cut / 2, cut_top - cut, centre + cut / 2, cut_top)
+    tongue = rules["TM1.a"] / 2
+    canvas.rect("TopMetal1", centre - tongue, cut_top - cut - rules["TV1.d"], centre + tongue, cap_bottom + 2 * rules["TV1.d"])
+
+
 def draw(layout):
     side = sizing.switched_unit_side(sizing.size_tank(array_off=sizing.SWITCHED_OFF_F))
     if len(INPUTS) != len(WEIGHTS):
@@ -135,7 +241,11 @@ def draw(layout):
     bias_lengths = {weight: sizing.bias_length(weight) for weight in WEIGHTS}
     sizes = {"weights": list(WEIGHTS), "unit": side, "switch_w": [sizing.switch_width(weight) for weight in WEIGHTS],
              "switch_l": sizing.SWITCH_L_UM, "rppd_w": sizing.RAMP_W_UM, "ramp_l": sizing.RAMP_L_UM,
-             "bias_l": [bias_lengths[weight] for weight in WEIGHTS], "ramp_sides": [ramp_sides[weight] for weight in WEIGHTS]}
+             "bias_l": [bias_lengths[weight] for weight in WEIGHTS], "ramp_sides": [ramp_sides[weight] for weight in WEIGHTS],
+             "tracking": [sizing.TRACKING_FOLLOWER_W_UM, sizing.TRACKING_FOLLOWER_L_UM, sizing.TRACKING_FOLLOWER_FINGERS,
+                          sizing.TRACKING_SINK_W_UM, sizing.TRACKING_SINK_L_UM, sizing.TRACKING_SINK_FINGERS,
+                          sizing.TRACKING_DIODE_W_UM, sizing.TRACKING_DIODE_L_UM, sizing.TRACKING_DIODE_FINGERS,
+                          sizing.TRACKING_DIVIDER_L_UM, sizing.TRACKING_MIRROR_L_UM, sizing.TRACKING_DECOUPLING_UM]}
     drawn = reuse(layout, NAME, sizes, NAME)
     if drawn:
         return drawn
@@ -146,14 +256,17 @@ def draw(layout):
     array = capacitor_array(scratch, WEIGHTS, side)
     array_cell = bare_copy(layout, array.cell, f"{NAME}_side")
     resistor_cells = {}
-    for length in sorted(set(bias_lengths.values()) | {sizing.RAMP_L_UM}):
+    for length in sorted(set(bias_lengths.values()) | {sizing.RAMP_L_UM, sizing.TRACKING_DIVIDER_L_UM, sizing.TRACKING_MIRROR_L_UM}):
         resistor = rppd(scratch, sizing.RAMP_W_UM, length)
         resistor_cells[length] = bare_copy(layout, resistor.cell, f"{NAME}_rppd_l{nm(length)}")
     ramp_cells = {}
     for weight in sorted(set(WEIGHTS)):
         ramp = ramp_sides[weight]
         ramp_cells[weight] = bare_copy(layout, cap_cmim(scratch, ramp, ramp).cell, f"{NAME}_ramp_w{nm(ramp)}")
+    decoupling = sizing.TRACKING_DECOUPLING_UM
+    decoupling_cell = bare_copy(layout, cap_cmim(scratch, decoupling, decoupling).cell, f"{NAME}_decoupling")
     switch_cells = {weight: switch(layout, weight) for weight in sorted(set(WEIGHTS))}
+    tracking_cell, tracking_local = tracking(layout)
 
     top = layout.create_cell(NAME)
     canvas = Canvas(top)
@@ -222,6 +335,12 @@ def draw(layout):
         slots[line] = slot
     bias_rows = {("N", line): row_y(slots[line]) for line in lines}
     bias_rows |= {("P", line): -row_y(slots[line]) for line in lines}
+
+    # divider and mirror rows below the P bias, the divider's keyed by the net at their right heads
+    divider, mirror = sizing.TRACKING_DIVIDER_L_UM, sizing.TRACKING_MIRROR_L_UM
+    below = slots[outward[-1]] + (1 if bias_lengths[WEIGHTS[outward[-1]]] == divider else 2)
+    divider_rows = {"VSS": -row_y(below), "VDD": -row_y(below + 1)}
+    mirror_y = -row_y(below + 1 + (1 if mirror == divider else 2))
     exit_top = max(bus.top for bus in buses["N"].values())
     first_ramp = slot + (1 if bias_lengths[WEIGHTS[outward[-1]]] == sizing.RAMP_L_UM else 2)
     while row_y(first_ramp) - HEAD_HALF_UM < exit_top + rules["M3.b"]:
@@ -271,13 +390,15 @@ def draw(layout):
     # resistors, PLUS head on the left
     rows = [(y, bias_lengths[WEIGHTS[line]], True) for (_, line), y in bias_rows.items()]
     rows += [(y, sizing.RAMP_L_UM, False) for y in ramp_rows.values()]
-    for y, length, _ in rows:
+    resistor_rows = [(y, length) for y, length, _ in rows] + [(y, divider) for y in divider_rows.values()] + [(mirror_y, mirror)]
+    for y, length in resistor_rows:
         trans = db.DCplxTrans(1.0, 270.0, False, strip_left, round(y + sizing.RAMP_W_UM / 2, 6))
         top.insert(db.DCellInstArray(resistor_cells[length].cell_index(), trans))
+    for y, _, _ in rows:
         via_stack(canvas, strip_left - HEAD_REACH_UM, y - HEAD_HALF_UM, strip_left - HEAD_INSIDE_UM, y + HEAD_HALF_UM, 1, 3)
     strip_top = max(ramp_rows.values()) + HEAD_HALF_UM
 
-    # VSS bars over the bias resistors' right heads, one a length, joined above the strip in metal4
+    # VB bars over the bias resistors' right heads, one a length, joined above the strip in metal4
     stack = HEAD_REACH_UM - HEAD_INSIDE_UM
     drop = snap_up(strip_top + CLEAR_UM)
     bars = {}
@@ -288,9 +409,14 @@ def draw(layout):
             bars.setdefault(left, []).append(y)
     for left, heads in bars.items():
         canvas.rect("Metal2", left, min(heads) - HEAD_HALF_UM, left + stack, drop + stack)
-        via_stack(canvas, left, drop, left + stack, drop + stack, 2, 5 if left == max(bars) else 4)
+        via_stack(canvas, left, drop, left + stack, drop + stack, 2, 4)
     bar_left, bar_right = max(bars), max(bars) + stack
     canvas.rect("Metal4", min(bars), drop, bar_right, drop + stack)
+
+    # The VB label is for probes on Magic's netlist. It sits on the drawing purpose, because the
+    # kit's KLayout LVS makes a top-level pin of any text purpose label, and VB is no port.
+    label = db.Text("VB", db.Trans(nm((min(bars) + bar_right) / 2), nm(drop + stack / 2)))
+    top.shapes(canvas.index("Metal4")).insert(label)
 
     # inputs on the ramp resistors' right heads
     head = round(strip_left + sizing.RAMP_L_UM + HEAD_INSIDE_UM, 6)
@@ -326,26 +452,78 @@ def draw(layout):
         centre = snap_down(x0 + ramp / 2)
         canvas.rect("Metal3", risers[line], cap_tracks[line] - WIRE_UM / 2, centre + WIRE_UM / 2, cap_tracks[line] + WIRE_UM / 2)
         via(canvas, "Via3", centre, cap_tracks[line])
-        via4_y = pad_bottom + 2 * rules["M5.c1"] + rules["V4.a"] / 2
-        canvas.rect("Metal4", centre - WIRE_UM / 2, cap_tracks[line] - WIRE_UM / 2, centre + WIRE_UM / 2, via4_y + rules["V4.a"] / 2 + rules["M4.c1"])
-        canvas.rect("Metal5", centre - PAD_UM / 2, pad_bottom, centre + PAD_UM / 2, pad_bottom + PAD_HEIGHT_UM)
-        via(canvas, "Via4", centre, via4_y)
-        cut = rules["TV1.a"]
-        cut_top = pad_bottom + PAD_HEIGHT_UM - rules["TV1.c"]
-        canvas.rect("TopVia1", centre - cut / 2, cut_top - cut, centre + cut / 2, cut_top)
-        tongue = rules["TM1.a"] / 2
-        canvas.rect("TopMetal1", centre - tongue, cut_top - cut - rules["TV1.d"], centre + tongue, cap_bottom + 2 * rules["TV1.d"])
+        top_plate_tap(canvas, centre, cap_tracks[line] - WIRE_UM / 2, pad_bottom, cap_bottom)
 
-    # VSS: bottom plates joined by a metal5 rail, which drops to the bar and reaches the N array's ring
+    # VB decoupling after the ramps
+    x0 = round(cap_left + len(WEIGHTS) * pitch, 6)
+    top.insert(db.DCellInstArray(decoupling_cell.cell_index(), db.DTrans(x0, cap_bottom)))
+    plate_tops.append((x0 - plate, x0 + decoupling + plate, cap_bottom + decoupling + plate))
+    centre = snap_down(x0 + decoupling / 2)
+    if not min(bars) < centre - WIRE_UM / 2 < centre + WIRE_UM / 2 < bar_right:
+        raise RuleError(f"the decoupling capacitor's tap at x = {centre} um misses the VB bars' metal4")
+    top_plate_tap(canvas, centre, drop, pad_bottom, cap_bottom)
+
+    # VSS: bottom plates joined by a metal5 rail, which reaches the N array's ring
     rail_bottom = max(top_edge for _, _, top_edge in plate_tops)
     for left, right_edge, top_edge in plate_tops:
         if top_edge < rail_bottom:
             canvas.rect("Metal5", left, top_edge, right_edge, rail_bottom)
     canvas.rect("Metal5", cap_left - plate, rail_bottom, bar_right, rail_bottom + RAIL_UM)
-    canvas.rect("Metal5", bar_left, drop, bar_right, rail_bottom)
     ring_box = extent.transformed(sides["N"])
     tab = snap_up(cap_bottom + RAIL_UM)
     canvas.rect("Metal5", ring_box.right - CLEAR_UM, tab, cap_left - plate + CLEAR_UM, tab + RAIL_UM)
+
+    # The divider's VSS end is fed by a metal5 strap from the rail, which runs over the longest
+    # VB bar. No via4 may go under the strap, because it would short VB to VSS.
+    divider_head = round(strip_left + divider + HEAD_INSIDE_UM, 6)
+    if divider_head != bar_left:
+        raise RuleError(f"the divider's right head at x = {divider_head} um is not under the longest VB bar at {bar_left} um")
+    vss_row, vdd_row = divider_rows["VSS"], divider_rows["VDD"]
+    via_stack(canvas, divider_head, vss_row - HEAD_HALF_UM, divider_head + stack, vss_row + HEAD_HALF_UM, 1, 5)
+    canvas.rect("Metal5", divider_head, vss_row - HEAD_HALF_UM, divider_head + stack, rail_bottom)
+
+    # tracking devices under the strip's left end
+    local = tracking_local
+    p_ring = extent.transformed(sides["P"])
+    head_middle = strip_left - (HEAD_REACH_UM + HEAD_INSIDE_UM) / 2
+    lowest = mirror_y - RESISTOR_PITCH_UM / 2
+    dx = snap_down(head_middle - local["BIAS"].center().x)
+    dy = snap_down(lowest - TRACKING_CLEAR_UM - local["ring"].top)
+    shift = db.DCplxTrans(1.0, 0.0, False, dx, dy)
+    top.insert(db.DCellInstArray(tracking_cell.cell_index(), shift))
+    placed = {name: box.transformed(shift) for name, box in local.items()}
+    if placed["ring"].left < p_ring.right + CLEAR_UM:
+        raise RuleError(f"the tracking devices at x = {placed['ring'].left} um run into the P array")
+
+    # tap and mirror bias from the left heads
+    reach_left, reach_right = strip_left - HEAD_REACH_UM, strip_left - HEAD_INSIDE_UM
+    tap = placed["TAP"].center().x
+    canvas.rect("Metal1", reach_left, vdd_row - HEAD_HALF_UM, reach_right, vss_row + HEAD_HALF_UM)
+    canvas.rect("Metal1", tap - WIRE_UM / 2, vdd_row - HEAD_HALF_UM, reach_left, vdd_row + HEAD_HALF_UM)
+    via(canvas, "Via1", tap, vdd_row)
+    canvas.rect("Metal2", tap - WIRE_UM / 2, placed["TAP"].center().y - WIRE_UM / 2, tap + WIRE_UM / 2, vdd_row + WIRE_UM / 2)
+    via(canvas, "Via1", tap, placed["TAP"].center().y)
+    via_stack(canvas, reach_left, mirror_y - HEAD_HALF_UM, reach_right, mirror_y + HEAD_HALF_UM, 1, 2)
+    canvas.rect("Metal2", head_middle - WIRE_UM / 2, placed["BIAS"].center().y - WIRE_UM / 2, head_middle + WIRE_UM / 2, mirror_y)
+    via(canvas, "Via1", head_middle, placed["BIAS"].center().y)
+
+    # VB band over to the shortest bar
+    band = placed["VB"]
+    short_bar = min(bars)
+    canvas.rect("Metal2", band.right, band.bottom, short_bar + stack, band.top)
+    canvas.rect("Metal2", short_bar, band.bottom, short_bar + stack, min(bars[short_bar]))
+
+    # VSS tab from the P array's ring
+    stack_box = placed["VSS"]
+    canvas.rect("Metal5", p_ring.right - CLEAR_UM, stack_box.bottom, stack_box.right, stack_box.top)
+
+    # VDD bus to the right heads and the pin
+    bus = placed["VDD"]
+    canvas.rect("Metal1", bus.left, bus.bottom, end, bus.top)
+    for y, length in ((vdd_row, divider), (mirror_y, mirror)):
+        right_head = round(strip_left + length + HEAD_INSIDE_UM, 6)
+        canvas.rect("Metal1", right_head, bus.bottom, right_head + stack, y + HEAD_HALF_UM)
+    ports["VDD"] = canvas.pin("Metal1", end - PIN_UM, bus.bottom, end, bus.top, "VDD")
 
     # VSS trunk on the left: the switches' ring and both dummy rings
     outer_left = array.ports["D"].box.left

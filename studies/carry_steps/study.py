@@ -19,17 +19,24 @@ sys.path.insert(0, str(ROOT))
 from pelac import sizing, waveform
 
 BUILD = ROOT / "build" / "carry_steps"
-LIMITS = ROOT / "signoff" / "primitives.limits.toml"
-DECODER = ROOT / "design" / "primitives" / "thermometer3.spice"
-UNARY = ROOT / "design" / "primitives" / "switched_array.spice"
+LIMITS = ROOT / "signoff" / "phase_shifter.limits.toml"
+ROWS = ROOT / "signoff" / "phase_shifter.toml"
+PRIMITIVES = ROOT / "signoff" / "primitives.limits.toml"
+DRAWN = ROOT / "design" / "primitives" / "switched_array.spice"
+UNARY = HERE / "unary_array.spice"
 ARRAYS = {"unary": UNARY, "binary": HERE / "binary_array.spice",
-          "unary_vb": BUILD / "unary_vb_array.spice"}
-SUBCKTS = {"unary": "switched_array", "binary": "binary_array", "unary_vb": "unary_vb_array"}
+          "unary_vb": BUILD / "unary_vb_array.spice", "unary_track": DRAWN}
+SUBCKTS = {"unary": "unary_array", "binary": "binary_array", "unary_vb": "unary_vb_array",
+           "unary_track": "switched_array"}
 LINES = {"unary": ["d0", "d1", "d2", "u0", "u1", "u2", "u3", "u4", "u5", "u6"],
          "binary": ["d0", "d1", "d2", "d3", "d4", "d5"]}
-LINES["unary_vb"] = LINES["unary"]
-BIASED = ("binary", "unary_vb")
+LINES["unary_vb"] = LINES["unary_track"] = LINES["unary"]
+FIXED_RATIO = ("binary", "unary_vb")
+# the bottom-plate bias as each array's netlist names it, seen from the deck
+BIAS_NODE = {"binary": "vb", "unary_vb": "vb", "unary_track": "x1.vb"}
 STEPS = [(31, 32), (15, 16), (47, 48)]
+# the hand-set bias is found once, at the typical point of the primitives
+HAND_SET = "tt_27_120"
 
 FREQUENCY = 2.4e9
 PERIOD = 1 / FREQUENCY
@@ -40,6 +47,8 @@ INDUCTANCE = 3.75e-9
 Q = 8.0
 TC1 = 3800e-6
 SHUNT = 2000.0
+# fixed capacitance a side, as pelac.sizing gave it for the array before the tracking bias
+FIXED_F = 4.283343438215467e-13
 TARGET_AMPLITUDE = 0.2
 TRIAL_DRIVE = 0.55e-3
 
@@ -67,13 +76,40 @@ class StudyError(Exception):
     pass
 
 
+def point_name(process, temp, vdd):
+    return f"{process}_{'m' if temp < 0 else ''}{abs(temp):g}_{round(vdd * 100)}"
+
+
 def corners():
-    limits = tomllib.loads(LIMITS.read_text())
-    return {corner["name"]: corner for corner in limits["corner"]}
+    """The block's corner points: each process corner at the temperatures and supplies of lsb_step_phase."""
+    processes = tomllib.loads(LIMITS.read_text())["corner"]
+    rows = [row for row in tomllib.loads(ROWS.read_text())["spec"] if row["name"] == "lsb_step_phase"]
+    if len(rows) != 1 or set(rows[0].get("at", {})) != {"temp", "vdd"}:
+        raise StudyError(f"{ROWS} holds no lsb_step_phase row at temperatures and supplies")
+    points = {}
+    for corner in processes:
+        for temp in rows[0]["at"]["temp"]:
+            for vdd in rows[0]["at"]["vdd"]:
+                points[point_name(corner["process"], temp, vdd)] = dict(corner, temp=temp, vdd=vdd)
+    return points
+
+
+def hand_set_point():
+    typical = {corner["name"]: corner for corner in tomllib.loads(PRIMITIVES.read_text())["corner"]}["tt"]
+    return dict(typical, vdd=float(typical["vdd"]))
+
+
+def point(name):
+    if name == HAND_SET:
+        return hand_set_point()
+    found = corners()
+    if name not in found:
+        raise StudyError(f"{name} is not a corner point of the study")
+    return found[name]
 
 
 def corner_header(name):
-    corner = corners()[name]
+    corner = point(name)
     return [f".lib cornerMOSlv.lib mos_{corner['process']}",
             f".lib cornerRES.lib res_{corner.get('res', 'typ')}",
             f".lib cornerCAP.lib cap_{corner.get('cap', 'typ')}",
@@ -91,13 +127,21 @@ def levels(cure, code):
 
 def array_instance(cure):
     lines = " ".join(LINES[cure])
-    if cure in BIASED:
+    if cure in FIXED_RATIO:
         return f"X1 p n {lines} vb 0 {SUBCKTS[cure]}"
+    if cure == "unary_track":
+        return f"X1 p n {lines} sup 0 {SUBCKTS[cure]}"
     return f"X1 p n {lines} 0 {SUBCKTS[cure]}"
 
 
+def includes(cure):
+    return [f".include {ARRAYS[cure]}"]
+
+
 def bias_source(cure, vdd):
-    if cure not in BIASED:
+    if cure == "unary_track":
+        return [f"VSUP sup 0 {vdd}"]
+    if cure not in FIXED_RATIO:
         return []
     return [f"VB vb 0 dc {vb_ratio(cure) * vdd:.6f}"]
 
@@ -106,17 +150,25 @@ def vb_ratio(cure):
     return read_run(BUILD / f"vb_{cure}" / "vb.json", cure)["ratio"]
 
 
+def prepare(cure):
+    if cure == "unary_vb":
+        unary_vb_array()
+
+
 def unary_vb_array():
     """The drawn unary array with its bottom-plate bias taken to a pin VB, written into the build."""
     text = UNARY.read_text()
-    text, pins = re.subn(r"^\.subckt switched_array (.*) VSS$", r".subckt unary_vb_array \1 VB VSS",
+    text, pins = re.subn(r"^\.subckt unary_array (.*) VSS$", r".subckt unary_vb_array \1 VB VSS",
                          text, flags=re.MULTILINE)
     text, biases = re.subn(r"^(XR[PN]\d+ B[PN]\d+) VSS (VSS rppd .*)$", r"\1 VB \2",
                            text, flags=re.MULTILINE)
     if pins != 1 or biases != 20:
         raise StudyError(f"{UNARY} no longer reads as the unary array with 20 bias rppd")
     BUILD.mkdir(parents=True, exist_ok=True)
-    ARRAYS["unary_vb"].write_text(text)
+    # parallel runs write it too, so each writes a copy and renames it into place
+    scratch = BUILD / f"unary_vb_array.{os.getpid()}"
+    scratch.write_text(text)
+    scratch.replace(ARRAYS["unary_vb"])
 
 
 def read_json(path):
@@ -134,10 +186,12 @@ def digest(path):
 
 def inputs(cure, tank=False):
     """What a run depends on outside this folder, to catch runs of mixed versions."""
-    source = UNARY if cure.startswith("unary") else ARRAYS["binary"]
+    source = {"unary": UNARY, "unary_vb": UNARY}.get(cure, ARRAYS.get(cure))
+    if source is None:
+        raise StudyError(f"{cure} is not an array of the study")
     found = {"array": digest(source)}
     if tank:
-        found["fixed_f"] = sizing.size_tank(array_off=sizing.SWITCHED_OFF_F).fixed
+        found["fixed_f"] = FIXED_F
     return found
 
 
@@ -223,17 +277,9 @@ def ac_sources(cure, vdd):
             + [f"V{line} {line} 0 dc 0" for line in LINES[cure]] + bias_source(cure, vdd))
 
 
-def vb(cure):
-    if cure not in BIASED:
-        raise StudyError(f"{cure} has no bottom-plate bias")
-    if cure == "unary_vb":
-        unary_vb_array()
-    vdd = corners()["tt"]["vdd"]
-    deck = [f"carry-step study, bottom-plate bias that puts the {cure} array's half point at VDD/2",
-            *corner_header("tt"), f".include {ARRAYS[cure]}",
-            f"VP p 0 dc {vdd} ac 0.5", f"VN n 0 dc {vdd} ac -0.5", "VB vb 0 dc 0",
-            *[f"V{line} {line} 0 dc 0" for line in LINES[cure]], array_instance(cure),
-            ".control", "set num_threads=1", "let low = 0", f"let high = {vdd / 2}",
+def bisection(cure, vdd):
+    """Control lines that leave in vb_v the bias at which the array reads 31.5 LSB with every gate at VDD/2."""
+    return ["let low = -0.1", f"let high = {vdd / 2}",
             "let iteration = 0", f"while iteration < {BISECTION_STEPS}",
             "  let bias = (low + high)/2", "  alter vb dc = $&bias",
             *set_code(cure, 0, vdd, 2), *probe(2), "  let c0 = $cvs",
@@ -242,18 +288,72 @@ def vb(cure):
             "  let reading = 63*($cvs - c0)/(c63 - c0)",
             "  if reading > 31.5", "    let low = bias", "  else", "    let high = bias", "  end",
             "  let iteration = iteration + 1", "end",
-            "let vb_v = bias", "let half_reading = reading", "print vb_v half_reading",
-            ".endc", ".end"]
-    folder, wall = run(f"vb_{cure}", deck)
-    figures = read_figures(folder / "run.log", ["vb_v", "half_reading"])
+            "let vb_v = bias", "let half_reading = reading", "print vb_v half_reading"]
+
+
+def checked_bisection(folder, names=()):
+    figures = read_figures(folder / "run.log", ["vb_v", "half_reading", *names])
     if abs(figures["half_reading"] - 31.5) > 0.01:
-        raise StudyError(f"the bisection ended at {figures['half_reading']} LSB, not 31.5")
+        raise StudyError(f"{folder}: the bisection ended at {figures['half_reading']} LSB, not 31.5")
+    return figures
+
+
+def vb(cure):
+    if cure not in FIXED_RATIO:
+        raise StudyError(f"{cure} has no fixed bottom-plate bias")
+    prepare(cure)
+    vdd = point(HAND_SET)["vdd"]
+    deck = [f"carry-step study, bottom-plate bias that puts the {cure} array's half point at VDD/2",
+            *corner_header(HAND_SET), f".include {ARRAYS[cure]}",
+            f"VP p 0 dc {vdd} ac 0.5", f"VN n 0 dc {vdd} ac -0.5", "VB vb 0 dc 0",
+            *[f"V{line} {line} 0 dc 0" for line in LINES[cure]], array_instance(cure),
+            ".control", "set num_threads=1", *bisection(cure, vdd), ".endc", ".end"]
+    folder, wall = run(f"vb_{cure}", deck)
+    figures = checked_bisection(folder)
     write_json(folder / "vb.json", {"vb_v": figures["vb_v"], "ratio": figures["vb_v"] / vdd,
                                     "wall_s": wall, "inputs": inputs(cure)})
 
 
+SINK = "@n.x1.xs.nsg13_lv_nmos"
+MIRROR = "@n.x1.xd.nsg13_lv_nmos"
+TRACK_FIGURES = ["supply_a", "sink_a", "sink_sat_v", "mirror_a"]
+
+
+def bias(cure, *words):
+    """At one corner point: the bottom plates' bias and the common gate level at which the array
+    reads half its range, so V_on is their difference; for the tracking bias also its sink."""
+    name = "_".join(words)
+    prepare(cure)
+    vdd = point(name)["vdd"]
+    node = BIAS_NODE.get(cure)
+    control = ["set num_threads=1", "op", f"let vb_v = {f'v({node})' if node else '0'}"]
+    names = ["vb_v", "half_v"]
+    if cure == "unary_track":
+        control += ["let supply_a = -i(vsup)", f"let sink_a = {SINK}[ids]",
+                    f"let sink_sat_v = {SINK}[vdss]", f"let mirror_a = {MIRROR}[ids]"]
+        names += TRACK_FIGURES
+    control += [f"print {' '.join(name for name in names if name != 'half_v')}", "destroy all", "setplot const",
+                *set_code(cure, 0, vdd, 0), *probe(0), 'set c_low = "$cvs"',
+                *set_code(cure, 63, vdd, 0), *probe(0), 'set c_high = "$cvs"',
+                "let low = 0", f"let high = {vdd}", "let iteration = 0",
+                f"while iteration < {BISECTION_STEPS}", "  let level = (low + high)/2",
+                *[f"  alter v{line} dc = $&level" for line in LINES[cure]], *probe(2),
+                "  let share = ($cvs - $c_low)/($c_high - $c_low)",
+                "  if share > 0.5", "    let high = level", "  else", "    let low = level", "  end",
+                "  let iteration = iteration + 1", "end", "let half_v = (low + high)/2", "print half_v"]
+    deck = [f"carry-step study, bottom-plate bias and half point of the {cure} array at {name}",
+            *corner_header(name), *includes(cure), *ac_sources(cure, vdd), array_instance(cure),
+            ".control", *control, ".endc", ".end"]
+    folder, wall = run(f"bias_{cure}_{name}", deck)
+    figures = read_figures(folder / "run.log", names)
+    write_json(folder / "bias.json", {**figures, "vdd": vdd, "von_v": figures["half_v"] - figures["vb_v"],
+                                      "offset_v": figures["half_v"] - vdd / 2,
+                                      "wall_s": wall, "inputs": inputs(cure)})
+
+
 def ramp(cure, corner):
-    vdd = corners()[corner]["vdd"]
+    prepare(cure)
+    vdd = point(corner)["vdd"]
     low, high = 0.1 * vdd, 0.9 * vdd
     measures = []
     for index, line in enumerate(LINES[cure]):
@@ -262,7 +362,7 @@ def ramp(cure, corner):
                      f"meas tran fall_{line} trig {gate} val={high} fall=1 targ {gate} val={low} fall=1"]
     names = [f"{edge}_{line}" for line in LINES[cure] for edge in ("rise", "fall")]
     deck = [f"carry-step study, gate ramps of the {cure} array at {corner}",
-            *corner_header(corner), f".include {ARRAYS[cure]}",
+            *corner_header(corner), *includes(cure),
             f"VP p 0 {vdd}", f"VN n 0 {vdd}", *bias_source(cure, vdd),
             *[f"V{line} {line} 0 pulse(0 {vdd} {RAMP_EDGE} 1n 1n {RAMP_FALL_AT} 10u)" for line in LINES[cure]],
             array_instance(cure),
@@ -279,7 +379,8 @@ def ramp(cure, corner):
 
 
 def quasi(cure, corner):
-    vdd = corners()[corner]["vdd"]
+    prepare(cure)
+    vdd = point(corner)["vdd"]
     ramps = read_run(BUILD / f"ramp_{cure}_{corner}" / "ramp.json", cure)["lines"]
     taus = {line: {edge: value / sizing.RAMP_SPAN for edge, value in edges.items()}
             for line, edges in ramps.items()}
@@ -305,7 +406,7 @@ def quasi(cure, corner):
         control += [*probe(2), f'  echo "trace {first} {second} $&t $cvs $gvs"',
                     "  let index = index + 1", "end"]
     deck = [f"carry-step study, quasi-static capacitance of the {cure} array along the ramps at {corner}",
-            *corner_header(corner), f".include {ARRAYS[cure]}", *ac_sources(cure, vdd),
+            *corner_header(corner), *includes(cure), *ac_sources(cure, vdd),
             array_instance(cure), ".control", *control, ".endc", ".end"]
     folder, wall = run(f"quasi_{cure}_{corner}", deck)
 
@@ -332,16 +433,16 @@ def quasi(cure, corner):
 
 
 def tank_deck(cure, corner, first, second, drive, stop, title):
-    vdd = corners()[corner]["vdd"]
+    vdd = point(corner)["vdd"]
     resistance = 2 * math.pi * FREQUENCY * INDUCTANCE / Q
-    fixed = sizing.size_tank(array_off=sizing.SWITCHED_OFF_F).fixed
+    fixed = FIXED_F
     sources = []
     for line, start, end in zip(LINES[cure], levels(cure, first), levels(cure, second)):
         if start == end:
             sources.append(f"V{line} {line} 0 {start * vdd}")
         else:
             sources.append(f"V{line} {line} 0 pulse({start * vdd} {end * vdd} {STEP_AT} 1n 1n 10u 20u)")
-    return [title, *corner_header(corner), f".include {ARRAYS[cure]}",
+    return [title, *corner_header(corner), *includes(cure),
             f".model spiral r tc1={TC1} tnom=27",
             f"VDD vdd 0 {vdd}",
             f"LP vdd lp {INDUCTANCE}", f"RP lp p spiral r={resistance:.6f}",
@@ -379,7 +480,7 @@ def window_mean(starts, values, window, phase=False):
 
 
 def drive():
-    folder, wall = run("drive", tank_deck("unary", "tt", 31, 31, TRIAL_DRIVE, STEP_AT,
+    folder, wall = run("drive", tank_deck("unary", HAND_SET, 31, 31, TRIAL_DRIVE, STEP_AT,
                                           "carry-step study, tank at code 31 for the drive current"))
     starts, amplitude, _ = fundamentals(folder, 0.0, STEP_AT)
     settled = window_mean(starts, amplitude, SETTLED)
@@ -388,8 +489,12 @@ def drive():
                                        "inputs": inputs("unary", tank=True)})
 
 
-def tank(cure, corner, first, second):
-    first, second = int(first), int(second)
+def tank(cure, *words):
+    """Arguments: the cure, the corner point and the two codes, as make splits its stem at every _."""
+    if len(words) < 3:
+        raise StudyError("tank takes a cure, a corner point and two codes")
+    corner, first, second = "_".join(words[:-2]), int(words[-2]), int(words[-1])
+    prepare(cure)
     current = read_run(BUILD / "drive" / "drive.json", "unary", tank=True)["drive_a"]
     stop = STEP_AT + AFTER_STEP
     name = f"tank_{cure}_{corner}_{first}_{second}"
@@ -439,39 +544,13 @@ def device_counts(path, subckt):
     return counts
 
 
-def decoder():
-    if not DECODER.is_file():
-        raise StudyError(f"{DECODER} is not there")
-    corner = "tt"
-    vdd = corners()[corner]["vdd"]
-    stop = 1e-6
-    dwell = stop / 8
-    sources = []
-    for bit, name in enumerate(("d3", "d4", "d5")):
-        width = dwell * 2**bit
-        sources.append(f"V{name} {name} 0 pulse(0 {vdd} {width:.6e} 1n 1n {width - 1e-9:.6e} {2 * width:.6e})")
-    outputs = [f"u{unit}" for unit in range(7)]
-    samples = []
-    for code in range(8):
-        at = (code + 0.5) * dwell
-        samples += [f"meas tran code{code}_{out} find v({out}) at={at:.6e}" for out in outputs]
-    names = [f"code{code}_{out}" for code in range(8) for out in outputs]
-    deck = ["carry-step study, thermometer decoder alone with its eight codes stepped",
-            *corner_header(corner), f".include {DECODER}", f"VDD vdd 0 {vdd}", *sources,
-            "X1 d3 d4 d5 " + " ".join(outputs) + " vdd 0 thermometer3",
-            ".control", "set num_threads=1", f"tran {MAX_STEP:.6e} {stop:.6e} 0 {MAX_STEP:.6e}",
-            *samples, ".endc", ".end"]
-    folder, wall = run("decoder", deck)
-    figures = read_figures(folder / "run.log", names)
-    wrong = [name for name in names
-             if (figures[name] > vdd / 2) != (int(name[4]) > int(name.split("_u")[1]))]
-    write_json(folder / "decoder.json", {"counts": device_counts(DECODER, "thermometer3"),
-                                         "wrong_outputs": wrong, "wall_s": wall,
-                                         "simulated_us": stop * 1e6, "decoder": digest(DECODER)})
+def points():
+    print(" ".join(corners()))
 
 
 def main(arguments):
-    commands = {"vb": vb, "ramp": ramp, "quasi": quasi, "drive": drive, "tank": tank, "decoder": decoder}
+    commands = {"points": points, "vb": vb, "bias": bias, "ramp": ramp, "quasi": quasi, "drive": drive,
+                "tank": tank}
     if not arguments or arguments[0] not in commands:
         raise StudyError(f"usage: study.py {'|'.join(commands)} [arguments]")
     commands[arguments[0]](*arguments[1:])

@@ -7,7 +7,7 @@ from pelac.devices import VIA_UM, Canvas, Drawn, new_layout, nmos, pmos, ptap
 from pelac.technology import DBU_UM, RuleError, layer, rules, snap_down, snap_up
 
 NMOS_W_UM = 0.5
-PMOS_W_UM = 1.0
+PMOS_W_UM = 1.3
 L_UM = 0.13
 RAIL_UM = 0.40
 PIN_UM = 0.40
@@ -18,39 +18,55 @@ PITCH_UM = round(max(rules["M2.a"] + rules["M2.b"], rules["M3.a"] + rules["M3.b"
 CAP_UM = VIA_UM / 2 + max(rules["M2.c1"], rules["M3.c1"], rules["V1.c1"])
 GROUP_GAP_UM = snap_up(max(0.0, 2 * CAP_UM + rules["M2.b"] - PITCH_UM))
 SUPPLIES = ("VDD", "VSS")
-INPUTS = ("D3", "D4", "D5")
-OUTPUTS = tuple(f"U{k}" for k in range(7))
+INPUTS = tuple(f"D{k}" for k in range(6))
+OUTPUTS = ("Q0", "Q1", "Q2") + tuple(f"U{k}" for k in range(7))
 
 # one nmos below and one pmos above on a common gate: gate, nmos left and right, pmos left and right
 SLOTS = [
-    # input inverters
+    # binary bits, input and output inverters
+    ("D0", "VSS", "D0B", "VDD", "D0B"),
+    ("D0B", "VSS", "Q0", "VDD", "Q0"),
+    ("D1", "VSS", "D1B", "VDD", "D1B"),
+    ("D1B", "VSS", "Q1", "VDD", "Q1"),
+    ("D2", "VSS", "D2B", "VDD", "D2B"),
+    ("D2B", "VSS", "Q2", "VDD", "Q2"),
+    # three MSBs, input and restoring inverters
     ("D3", "VSS", "D3B", "VDD", "D3B"),
+    ("D3B", "VSS", "D3T", "VDD", "D3T"),
     ("D4", "VSS", "D4B", "VDD", "D4B"),
+    ("D4B", "VSS", "D4T", "VDD", "D4T"),
     ("D5", "VSS", "D5B", "VDD", "D5B"),
-    # U0, nand3
-    ("D3B", "VSS", "N0A", "VDD", "U0"),
-    ("D4B", "N0A", "N0B", "VDD", "U0"),
-    ("D5B", "N0B", "U0", "VDD", "U0"),
-    # U1, nand2
-    ("D4B", "VSS", "N1B", "VDD", "U1"),
-    ("D5B", "N1B", "U1", "VDD", "U1"),
-    # U2, oai21
-    ("D3B", "VSS", "N2", "VDD", "P2"),
-    ("D4B", "N2", "VSS", "P2", "U2"),
-    ("D5B", "N2", "U2", "VDD", "U2"),
-    # U3, second inverter
+    ("D5B", "VSS", "D5T", "VDD", "D5T"),
+    # U0, nor3
+    ("D3T", "VSS", "U0B", "VDD", "P0A"),
+    ("D4T", "VSS", "U0B", "P0A", "P0B"),
+    ("D5T", "VSS", "U0B", "P0B", "U0B"),
+    ("U0B", "VSS", "U0", "VDD", "U0"),
+    # U1, nor2
+    ("D4T", "VSS", "U1B", "VDD", "P1"),
+    ("D5T", "VSS", "U1B", "P1", "U1B"),
+    ("U1B", "VSS", "U1", "VDD", "U1"),
+    # U2, aoi21
+    ("D3T", "VSS", "N2", "VDD", "P2"),
+    ("D4T", "N2", "U2B", "VDD", "P2"),
+    ("D5T", "VSS", "U2B", "P2", "U2B"),
+    ("U2B", "VSS", "U2", "VDD", "U2"),
+    # U3, from the input inverter of D5
     ("D5B", "VSS", "U3", "VDD", "U3"),
-    # U4, aoi21
-    ("D3B", "VSS", "N4", "VDD", "P4"),
-    ("D4B", "N4", "U4", "VDD", "P4"),
-    ("D5B", "VSS", "U4", "P4", "U4"),
-    # U5, nor2
-    ("D4B", "VSS", "U5", "VDD", "P5"),
-    ("D5B", "VSS", "U5", "P5", "U5"),
-    # U6, nor3
-    ("D3B", "VSS", "U6", "VDD", "P6A"),
-    ("D4B", "VSS", "U6", "P6A", "P6B"),
-    ("D5B", "VSS", "U6", "P6B", "U6"),
+    # U4, oai21
+    ("D3T", "VSS", "N4", "VDD", "P4"),
+    ("D4T", "VSS", "N4", "P4", "U4B"),
+    ("D5T", "N4", "U4B", "VDD", "U4B"),
+    ("U4B", "VSS", "U4", "VDD", "U4"),
+    # U5, nand2
+    ("D4T", "VSS", "N5", "VDD", "U5B"),
+    ("D5T", "N5", "U5B", "VDD", "U5B"),
+    ("U5B", "VSS", "U5", "VDD", "U5"),
+    # U6, nand3
+    ("D3T", "VSS", "N6A", "VDD", "U6B"),
+    ("D4T", "N6A", "N6B", "VDD", "U6B"),
+    ("D5T", "N6B", "U6B", "VDD", "U6B"),
+    ("U6B", "VSS", "U6", "VDD", "U6"),
 ]
 
 
@@ -148,13 +164,13 @@ class Router:
 
 
 def draw(layout):
-    if layout.has_cell("thermometer3"):
-        raise RuleError("the layout already holds a cell thermometer3")
+    if layout.has_cell("decoder"):
+        raise RuleError("the layout already holds a cell decoder")
     n_cell = nmos(layout, NMOS_W_UM, L_UM)
     p_cell = pmos(layout, PMOS_W_UM, L_UM)
     n_strips, n_bar, _ = terminals(n_cell)
     p_strips, p_bar, p_tie = terminals(p_cell)
-    top = layout.create_cell("thermometer3")
+    top = layout.create_cell("decoder")
     canvas = Canvas(top)
     router = Router(canvas)
 
@@ -225,19 +241,19 @@ def draw(layout):
     return Drawn(top, ports)
 
 
-def thermometer3(layout):
+def decoder(layout):
     return draw(layout).cell
 
 
 def main(arguments):
     if len(arguments) != 1:
-        sys.exit("usage: thermometer3.py OUTDIR")
+        sys.exit("usage: decoder.py OUTDIR")
     folder = Path(arguments[0])
     folder.mkdir(parents=True, exist_ok=True)
     layout = new_layout()
-    cell = thermometer3(layout)
+    cell = decoder(layout)
     cell.flatten(True)
-    path = folder / "thermometer3.gds"
+    path = folder / "decoder.gds"
     layout.write(str(path))
     print(path)
 

@@ -14,8 +14,8 @@ balanced PA.
 | `pelac.primitives.spiral` | a symmetric, centre-tapped octagonal spiral that the kit's LVS reads as inductor3, and the centre lines its lumped model is written from |
 
 The tank's switched array (three binary bits and seven unary units of 8 LSB, with gate
-ramps) and the thermometer decoder of its three MSBs are proof cells drawn from these
-(doc/switched_array.rst).
+ramps) and the decoder that drives its ten lines from the six code bits are proof cells
+drawn from these (doc/switched_array.rst).
 
 Sizes are given in µm under the kit's names: `w` is the total width of `ng` fingers, as in
 the kit's devices and xschem symbols. Each primitive returns its cell and its ports (name to
