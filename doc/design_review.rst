@@ -131,8 +131,9 @@ The unary cure is chosen, because its phase excursion at its worst corner is the
 far. Its cost does not decide it: the binary array alone already costs more than the 18 s a
 simulated µs to which the whole extracted block is held for a CI run on 2 cores, and the
 unary array adds about 60 core-minutes to the 195 of the budget, which on 8 cores is about
-8 minutes of wall time. The decoder is the cell ``thermometer3`` of its own, 40 devices,
-49 s a simulated µs when run alone, and none of it enters the block's runs. About 40 % of
+8 minutes of wall time. The decoder was then a cell of the three MSBs alone, 40 devices,
+49 s a simulated µs when run alone; it is now the cell ``decoder`` of all six bits (R-14),
+and none of it enters the block's runs. About 40 % of
 the array's cost is its 30 rppd, which the budget's 0.9 s a MOS device does not count.
 The chosen array is drawn and signed off as ``switched_array`` (chapter Switched array and
 decoder). With this cure the MSB fault halves lines U3 to U6, the four unary units that
@@ -172,23 +173,100 @@ Findings of the switched-array work
        carry the array rises by 5 to 7 LSB for about 130 ns, 22.8° of phase at tt in the
        carry-step study. A bias at a fixed ratio of the supply helps only at the corner it
        was set at.
-     - The step between codes either keeps the lines from overlapping (the logic that sets
-       the code releases the falling lines first, by about the ramp time) or sets the
-       bottom plates' level from a replica of the switch, so the half point follows
-       VDD/2 at every corner. The block issue chooses, with the cost of each.
+     - The bottom plates' level is set by a replica of a switch finger run as a source
+       follower from a VDD/2 tap, so the half point follows VDD/2 over process,
+       temperature and supply (chapter Switched array and decoder). Three attempts are
+       recorded below.
      - ``lsb_step_phase`` and ``lsb_step_overshoot`` in the step bench at every corner
-       point
-     - open
+       point; ``swa_half_point`` holds the tracking
+     - tracking drawn and signed off; both rows open
    * - R-12
-     - The switched array at code 0 adds 384 fF a side (extracted, tt), where the plan's
-       fixed capacitance of under 0.84 pF a side assumed ideal switches. The tank's sizing
-       leaves 428 fF a side for the pair, the detector, the PA driver's gates, the spiral
-       and the wiring. The drawn spiral alone holds 67 fF across LA and LB in its
+     - The switched array at code 0 adds 413 fF a side (extracted, tt, with the wider
+       switches of R-17), where the plan's fixed capacitance of under 0.84 pF a side
+       assumed ideal switches. The tank's sizing leaves 399 fF a side for the pair, the
+       detector, the PA driver's gates, the spiral and the wiring. The drawn spiral alone holds 67 fF across LA and LB in its
        extraction, about 134 fF a side (chapter Spiral model).
-     - The core's drawing holds those parts to 428 fF a side at tt, or the ratio is sized
+     - The core's drawing holds those parts to 399 fF a side at tt, or the ratio is sized
        again with the larger C_min.
      - the core's open-loop study and the ``phase_range`` row
      - open
+
+Attempts at the carry of R-11
+-----------------------------
+
+The carry-step study (``studies/carry_steps``, whose README gives the method, the runs and
+the whole table) held each array in a tank with the plan's L and Q driven by a fixed
+current, for the steps 31 to 32, 15 to 16 and 47 to 48 both ways. The first attempt was
+compared at tt, ss and ff of the primitives, the others at the twelve corner points of the
+block's rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - worst phase outside the span
+     - worst capacitance outside the span
+     - worst half point − VDD/2 (schematic)
+   * - 1: binary array, fixed VB
+     - 74.0° (ff, 32 to 31)
+     - 24.3 LSB
+     - not read
+   * - 2: three binary and seven unary lines, plates at VSS
+     - 28.6° (ss, −40 °C, 1.32 V, 32 to 31)
+     - 6.8 LSB
+     - −333 mV
+   * - 2, with VB at a ratio of VDD set at tt
+     - 22.5° (ss, −40 °C, 1.08 V, 47 to 48)
+     - 6.8 LSB
+     - −166 mV
+   * - 3: the same lines, VB from the tracking bias
+     - 19.8° (ff, −40 °C, 1.32 V, 32 to 31)
+     - 3.7 LSB
+     - −35.5 mV
+
+The third attempt lowers the worst excursion and is drawn. It still misses the 5° of
+``lsb_step_phase`` by four times. With the capacitance held inside the span, the loss peak
+of the switches in transition alone turns the phase by 4.7 to 13.6°, 40 to 89 % of the
+excursion at each point's worst step, so a better bias cannot close the row. The peak
+scales with the capacitance switched at the carry, 15 LSB with these lines. Two binary
+LSBs and fifteen unary lines of 4 LSB would halve it, for a 4-bit thermometer decoder and
+about 7 MOS and 21 rppd more in the block. Both rows stay pending with these figures until
+the step bench on the block measures them.
+
+Findings of the third round
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 29 26 8
+
+   * - finding
+     - failing case
+     - change
+     - closed by
+     - state
+   * - R-13
+     - With D0 to D2 and U0 to U6 as the block's ports, a team must place the decoder itself.
+     - The top cell places the decoder and the analog cell and has D0 to D5 as pins.
+     - signoff of the top cell in the whole-block issue
+     - open; the decoder is drawn and signed off as a cell
+   * - R-14
+     - Ramps driven from two rails miss each other on a carry.
+     - The cell ``decoder`` takes D0 to D5 and drives all ten lines through ten equal
+       output inverters from the block's VDD. Its bench checks the levels at all 64 codes
+       with the inputs' rail at VDD and 10 % above and below it, and the spread of the
+       lines' output resistance.
+     - rows ``decoder_low``, ``decoder_high`` and ``decoder_rout_spread`` of the signoff run
+       of the tracking bias's issue
+     - met for the cell; the carry with the decoder waits for the step bench
+   * - R-17
+     - The tracking bias lowers the switches' gate drive, so ``swa_q`` falls to about 26 at
+       ss, 125 °C, 1.08 V, and at ss, −40 °C the sink runs at about 10 mV.
+     - The switches widen from 4 to 5 µm a finger, and the sink's headroom is read at every
+       corner point.
+     - ``swa_q`` (31.5 at ss in the same signoff run) and the carry-step study, where the
+       sink carries 11.1 of its mirror's 22.6 µA at a V_DS of 31 mV at ss, −40 °C, 1.08 V
+     - met for the array; the headroom shortfall raises VB by about 20 mV there
 
 Lesser points
 -------------

@@ -117,10 +117,12 @@ temperature and falls at ss with the rppd's corner. The mirror's 230 µm rppd ce
 extracted half point between the ss and ff corners of the primitives. The bias draws 19 to
 56 µA over the block's corner points (schematic runs of the carry-step study).
 
-VB is lowest at ss, −40 °C and 1.08 V, where the half point wants it at 11 mV. There the
-sink runs at a V_DS under its saturation voltage and carries about half of what its mirror
-asks, so VB stays some 25 mV high and the half point with it. The carry-step study gives
-VB, V_on and the sink's current at every corner point.
+VB is lowest at ss, −40 °C and 1.08 V, where the half point wants it at about 8 mV. There
+the sink runs at a V_DS of 31 mV, under its saturation voltage of 102 mV, and carries
+11.1 µA of the 22.6 µA that its mirror asks, so VB and the half point stay about 23 mV
+high. The carry-step study gives VB, V_on and the sink's current at every corner point,
+and its finding that the tracking bias lowers the worst phase excursion of a carry from
+28.6 to 19.8° but leaves the loss peak of the switches in transition (R-11).
 
 The cost is gate drive: the switches see VDD − VB in the on state, so they widen from 4 to
 5 µm a finger to hold ``swa_q`` at ss, 125 °C and 1.08 V, and the array's capacitance at
@@ -296,8 +298,9 @@ between two lines' resistances in the same state, over their mean.
      - spread of the output resistance
      - at most 2 %
 
-The figures below are from ``signoff sim signoff/primitives.toml decoder`` on Magic's
-extraction, and the same run with ``--schematic`` gives them to the digits shown. The ten
+The figures below are from ``signoff run signoff/primitives.toml`` on Magic's extraction,
+and ``signoff sim signoff/primitives.toml decoder --schematic`` gives them to the digits
+shown. The ten
 lines agree within the spread, so one resistance is given for each state.
 
 .. list-table::

@@ -15,7 +15,7 @@ balanced PA.
 
 The tank's switched array (three binary bits and seven unary units of 8 LSB, with gate
 ramps) and the decoder that drives its ten lines from the six code bits are proof cells
-drawn from these (doc/switched_array.rst).
+drawn from these (chapter Switched array and decoder of the manual).
 
 Sizes are given in µm under the kit's names: `w` is the total width of `ng` fingers, as in
 the kit's devices and xschem symbols. Each primitive returns its cell and its ports (name to
