@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -67,3 +68,14 @@ def load_generator(cell):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def ngspice(folder, text):
+    """Run a deck in batch in its own folder with the kit's .spiceinit; returns the exit code and the output."""
+    folder.mkdir(parents=True, exist_ok=True)
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    (folder / "run.sp").write_text(text)
+    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
+                         env=dict(os.environ, PDK="ihp-sg13g2"))
+    return run.returncode, run.stdout + run.stderr

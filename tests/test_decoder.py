@@ -1,14 +1,11 @@
-import os
 import re
-import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from kit import assert_ports_are_pins, kit_drc, load_generator, region
+from kit import assert_ports_are_pins, kit_drc, load_generator, ngspice, region
 from pelac import lvs
 from pelac.devices import new_layout
 
@@ -91,16 +88,6 @@ def test_kit_lvs_refuses_swapped_outputs(layout, tmp_path):
 
 
 # ngspice
-
-def ngspice(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "run.sp").write_text(text)
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                         env=dict(os.environ, PDK="ihp-sg13g2"))
-    return run.returncode, run.stdout + run.stderr
-
 
 def expected(code):
     return [bool(code >> k & 1) for k in range(3)] + [code >> 3 > k for k in range(7)]

@@ -1,11 +1,10 @@
-import os
 import re
-import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
+
+from kit import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "switched_half.sp"
@@ -17,16 +16,6 @@ def limits():
     rows = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())["spec"]
     row = next(row for row in rows if row["name"] == "swa_half_point")
     return row["min"], row["max"]
-
-
-def ngspice(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "run.sp").write_text(text)
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                         env=dict(os.environ, PDK="ihp-sg13g2"))
-    return run.returncode, run.stdout + run.stderr
 
 
 # an array whose capacitance a side rises from 400 to 1100 fF about a half point of the mean of two lines

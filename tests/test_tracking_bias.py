@@ -1,11 +1,9 @@
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from kit import ngspice
 from pelac import sizing
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,15 +12,10 @@ VDD_V = 1.2
 HEADER = [".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ", ".temp 27"]
 
 
-def ngspice(folder, lines):
-    folder.mkdir(parents=True, exist_ok=True)
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "run.sp").write_text("\n".join(lines) + "\n")
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                         env=dict(os.environ, PDK="ihp-sg13g2"))
-    assert run.returncode == 0, (run.stdout + run.stderr)[-2000:]
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", run.stdout)}
+def simulate(folder, lines):
+    code, output = ngspice(folder, "\n".join(lines) + "\n")
+    assert code == 0, output[-2000:]
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", output)}
 
 
 def parameters(name):
@@ -40,7 +33,7 @@ def current_at(folder, instance, gate, source, drain=VDD_V):
     """Drain current of one schematic device alone, its bulk at VSS."""
     found = parameters(instance)
     geometry = " ".join(f"{key}={found[key]}" for key in ("w", "l", "ng"))
-    return ngspice(folder, ["one device", *HEADER, f"VD d 0 {drain}", f"VG g 0 {gate}", f"VS s 0 {source}",
+    return simulate(folder, ["one device", *HEADER, f"VD d 0 {drain}", f"VG g 0 {gate}", f"VS s 0 {source}",
                             f"XM d g s 0 sg13_lv_nmos {geometry}",
                             ".control", "op", "let drain_a = -i(vd)", "print drain_a", ".endc", ".end"])["drain_a"]
 
@@ -59,7 +52,7 @@ def gate_for(folder, instance, current, source):
 # the sink's reference, mirror and the follower by hand, each device taken alone from the kit's model
 def test_vb_against_a_hand_calculation(tmp_path):
     lines = " ".join(["0"] * 10)
-    full = ngspice(tmp_path / "array", [
+    full = simulate(tmp_path / "array", [
         "tracking bias in the array", *HEADER, f".include {SCHEMATIC}",
         f"VDD vdd 0 {VDD_V}", f"VP p 0 {VDD_V}", f"VN n 0 {VDD_V}", f"X1 p n {lines} vdd 0 switched_array",
         ".control", "op", "let vb_v = v(x1.vb)", "let sink_a = @n.x1.xs.nsg13_lv_nmos[ids]", "print vb_v sink_a",
