@@ -71,7 +71,7 @@ held inside the span of the two codes, so that only the conductance moves it. Th
 excursion of the second over the tank's measured excursion.
 
 The cost of a simulated µs is ngspice's wall time over the 1.05 µs of a tank run, with one thread,
-six runs at once on an 8-core machine that other jobs shared.
+three to six runs at once on an 8-core machine that other jobs shared.
 
 ## Running
 
@@ -83,8 +83,9 @@ Every run records a digest of its array's netlist and table.py refuses runs of a
 
 ## Results
 
-The runs of this section were made with `make -j6` on the drawing signed off with the tracking
-bias; `make table` prints them.
+The runs of this section were made with `make -j6` for the two arrays before the cure and
+`make -j3 CURES=unary_track` for the drawing signed off with the tracking bias; `make table`
+prints them.
 
 VB is the bias of the bottom plates and V_on the half point less VB. C out is the largest excursion
 of the quasi-static capacitance outside the span over the six steps, and peak G the largest
