@@ -7,7 +7,7 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 PEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
 PEX_VENV := .venv-pex
 
-.PHONY: all venv pex-venv gds centroid spiral-models pex klayout-lvs signoff test clean
+.PHONY: all venv pex-venv gds centroid spiral-models netlists pex klayout-lvs signoff test clean
 
 all: gds centroid klayout-lvs signoff
 
@@ -29,6 +29,7 @@ $(PEX_VENV)/installed: pex-requirements.txt
 
 gds: venv
 	$(PY) design/primitives/proof_cells.py build/gds
+	$(PY) design/phase_shifter/core.py build/gds
 
 centroid: gds
 	$(PY) -m pelac.centroid build/gds/cap_array3.gds cap_array3
@@ -38,13 +39,18 @@ centroid: gds
 spiral-models: venv
 	$(PY) design/primitives/spiral_models.py build/spiral
 
+# xschem's netlists of the phase shifter's schematics, which the committed ones must equal
+netlists:
+	$(PYTHON) design/phase_shifter/netlist.py build/netlist
+
 pex: gds pex-venv
 	$(PY) -m pelac.pex spiral_ring build/gds/spiral_ring.gds design/primitives/spiral_ring.spice build/pex/spiral_ring.spice
+	$(PY) -m pelac.pex core build/gds/core.gds design/phase_shifter/core.spice build/pex/core.spice
 
 klayout-lvs: gds
 	$(PY) -m pelac.lvs --config signoff/primitives.toml
 
-signoff: gds spiral-models pex
+signoff: gds spiral-models netlists pex
 	signoff run signoff/primitives.toml
 	signoff run signoff/phase_shifter.toml
 

@@ -145,6 +145,18 @@ that each piece of metal between vias is a net, labels the pieces, runs kpex on 
 the result as above and adds C1 to C4 as C lines on the device's own nodes. A result is kept
 in ``build/kpex/winding`` for one set of sizes and the same sources.
 
+kpex writes every MOS finger and every cap_cmim unit as a device of its own, and ngspice's
+time goes with the count of instances. ``pelac.pex`` therefore writes equal fingers on the
+same four nets, of one width and length, as one finger with ``m`` set to their count, each
+finger's areas and perimeters shared out to the net it touches, and equal units with the same
+plates as one unit with ``m``. Capacitors with both plates on one net are left out, as the
+LVS tools leave them. ``m`` is used rather than ``ng`` on a merged width, because the kit's
+model gives a device of 8 fingers of 5 µm, written as ``ng=8``, 21 % less gate capacitance
+and 21 % less drain capacitance than the same 8 fingers written one by one (a probe at tt,
+0.7 V on the gate), while ``m=8`` matches them; the test
+``test_merged_fingers_simulate_as_the_fingers`` holds the current and both capacitances of a
+merged device within 0.1 % of its fingers. ``--fingers`` writes the netlist as kpex gave it.
+
 Two mendings of kpex 0.6.12 run in its launcher, ``pelac/kpex_kit.py``. kpex has no device
 model to write the kit's inductors with, so the launcher adds one. Its 2.5D engine also gives
 two lines of one metal exactly half of the technology's sidewall capacitance c / (s + offset),

@@ -130,13 +130,83 @@ def inductor_sizes(sizes, where="inductor3"):
     return turns, width, spacing, outer
 
 
-def convert(text, cell, ports, source="kpex's netlist", winding=None):
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+
+def size_values(sizes):
+    values = {}
+    for size in sizes:
+        key, value = size.split("=", 1)
+        values[key.lower()] = number(value)
+    return values
+
+
+def merge_parallel(devices):
+    """Equal MOS fingers, and equal cap_cmim, on the same nets as one instance with m.
+
+    kpex writes every finger and every capacitor unit as a device of its own, and ngspice's
+    time goes with the count of instances. The kit's model treats one finger of m the same as
+    a finger of its own, whereas ng on a merged device changes its capacitances, so m is used.
+    A finger drawn the other way round has its drain and source swapped, so each finger's
+    areas and perimeters go to the net they touch and are shared out over the m fingers.
+    Capacitors with both plates on one net are left out, as the LVS tools leave them.
+    """
+    groups, order = {}, []
+    for nodes, model, sizes in devices:
+        values = size_values(sizes)
+        if model == "cap_cmim" and nodes[0] == nodes[1]:
+            continue
+        if model in MOS:
+            missing = [key for key in ("w", "l", "as", "ad", "ps", "pd") if key not in values]
+            if missing:
+                raise PexError(f"a {model} on {' '.join(nodes)} has no {' or '.join(missing)}")
+            if values.get("ng", 1.0) != 1.0 or values.get("m", 1.0) != 1.0:
+                raise PexError(f"a {model} on {' '.join(nodes)} is more than one finger already")
+            drain, gate, source, bulk = nodes
+            key = (model, frozenset((drain, source)), gate, bulk, round(values["l"] * 1e12), round(values["w"] * 1e12))
+        elif model == "cap_cmim":
+            key = (model, tuple(nodes), tuple(sorted((name, round(value * 1e12)) for name, value in values.items() if name != "m")))
+        else:
+            key = (len(order), id(sizes))
+        if key not in groups:
+            groups[key] = {"nodes": nodes, "model": model, "sizes": sizes, "values": values, "m": 0.0, "area": {}, "perimeter": {}}
+            order.append(key)
+        group = groups[key]
+        group["m"] += values.get("m", 1.0)
+        if model in MOS:
+            drain, _, source, _ = nodes
+            for net, area, perimeter in ((source, "as", "ps"), (drain, "ad", "pd")):
+                group["area"][net] = group["area"].get(net, 0.0) + values[area]
+                group["perimeter"][net] = group["perimeter"].get(net, 0.0) + values[perimeter]
+
+    merged = []
+    for key in order:
+        group = groups[key]
+        model, nodes, values, count = group["model"], group["nodes"], group["values"], group["m"]
+        if model in MOS:
+            drain, _, source, _ = nodes
+            # a shorted dummy's drain and source are one net, which holds both sides' shares
+            share = 2.0 if drain == source else 1.0
+            sizes = [f"w={values['w']:.6g}", f"l={values['l']:.6g}",
+                     f"as={group['area'][source] / count / share:.6g}", f"ad={group['area'][drain] / count / share:.6g}",
+                     f"ps={group['perimeter'][source] / count / share:.6g}", f"pd={group['perimeter'][drain] / count / share:.6g}"]
+        else:
+            sizes = [size for size in group["sizes"] if size.split("=", 1)[0].lower() != "m"]
+        if count != 1.0 or model in MOS or model == "cap_cmim":
+            sizes.append(f"m={count:g}")
+        merged.append((nodes, model, sizes))
+    return merged
+
+
+def convert(text, cell, ports, source="kpex's netlist", winding=None, fingers=False):
     """kpex's netlist as a flat .subckt with the schematic's ports, for ngspice and signoff.
 
     winding, when given, maps an inductor3's turns, width, spacing and outer diameter in um to
     the capacitance of its winding at its terminals, which kpex leaves out under the IND marker.
     """
     header, devices, capacitors = read_netlist(text, cell, source)
+    if not fingers:
+        devices = merge_parallel(devices)
 
     # ports by the schematic's names
     found = {port.lower(): port for port in header}
@@ -240,7 +310,8 @@ def run_kpex(cell, layout, folder, time_out=TIME_OUT_S, venv=VENV):
     return netlist
 
 
-def extract(cell, layout, schematic, output, folder=None, time_out=TIME_OUT_S, venv=VENV, winding_folder=None):
+def extract(cell, layout, schematic, output, folder=None, time_out=TIME_OUT_S, venv=VENV, winding_folder=None,
+            fingers=False):
     layout, schematic, output = Path(layout).resolve(), Path(schematic).resolve(), Path(output)
     folder = Path(folder or RUN_ROOT / cell).resolve()
     winding_folder = Path(winding_folder or RUN_ROOT / WINDING_FOLDER).resolve()
@@ -262,7 +333,7 @@ def extract(cell, layout, schematic, output, folder=None, time_out=TIME_OUT_S, v
     def winding(turns, width, spacing, outer):
         return spiral_capacitance.extract(turns, width, spacing, outer, winding_folder, time_out, venv)
 
-    text = convert(netlist.read_text(), cell, ports, str(netlist), winding)
+    text = convert(netlist.read_text(), cell, ports, str(netlist), winding, fingers)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(f"* {cell}, extracted by klayout-pex (2.5D, capacitance only)\n" + text)
     return output
@@ -279,11 +350,12 @@ def main(argv=None):
     parser.add_argument("--run-folder", help=f"kpex's run folder (default {RUN_ROOT}/CELL)")
     parser.add_argument("--venv", default=str(VENV), help="the environment that holds kpex")
     parser.add_argument("--winding-folder", help=f"kpex runs of the opened spirals (default {RUN_ROOT}/{WINDING_FOLDER})")
+    parser.add_argument("--fingers", action="store_true", help="every finger as a device of its own, as kpex writes it")
     args = parser.parse_args(argv)
 
     try:
         path = extract(args.cell, args.layout, args.schematic, args.output, args.run_folder, args.time_out, args.venv,
-                       args.winding_folder)
+                       args.winding_folder, args.fingers)
     except PexError as error:
         print(f"{args.cell}: {error}", file=sys.stderr)
         return 1

@@ -14,9 +14,9 @@ CASES = Path(__file__).resolve().parent / "cases"
 PRIMITIVES = ROOT / "design" / "primitives"
 
 
-def converted(cell, fixture, schematic):
+def converted(cell, fixture, schematic, fingers=True):
     ports = pex.schematic_ports(schematic.read_text(), cell)
-    return pex.convert((FIXTURES / fixture).read_text(), cell, ports)
+    return pex.convert((FIXTURES / fixture).read_text(), cell, ports, fingers=fingers)
 
 
 def elements(text, letter):
@@ -36,6 +36,71 @@ def test_capacitor_array_keeps_the_schematic_ports():
     assert sum(device[1:3] == ["B", "T2"] for device in devices) == 4
     assert len(capacitors) == 15
     assert sum(float(capacitor[3]) for capacitor in capacitors) == pytest.approx(64.513e-15, rel=1e-4, abs=0)
+
+
+# equal fingers and units as one instance
+
+FINGERS = """.SUBCKT pair D G S B
+X1 D G S B sg13_lv_nmos w=5u l=0.13u as=1.7p ad=0.95p ps=10.68u pd=5.38u
+X2 S G D B sg13_lv_nmos w=5u l=0.13u as=0.95p ad=0.95p ps=5.38u pd=5.38u
+X3 D G S B sg13_lv_nmos w=5u l=0.13u as=0.95p ad=1.7p ps=5.38u pd=10.68u
+X4 D G2 S B sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+X5 D G S B sg13_lv_nmos w=4u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+X6 D G S B sg13_lv_nmos w=5u l=0.26u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+X7 S B S B sg13_lv_nmos w=5u l=0.13u as=1.7p ad=0.95p ps=10.68u pd=5.38u
+X8 S B S B sg13_lv_nmos w=5u l=0.13u as=0.95p ad=1.7p ps=5.38u pd=10.68u
+X9 D S cap_cmim w=3u l=3u m=1
+X10 D S cap_cmim w=3u l=3u m=1
+X11 S D cap_cmim w=3u l=3u m=1
+X12 B B cap_cmim w=3u l=3u m=1
+X13 D S B rppd w=0.5u l=20u ps=0 b=0 m=1
+C1 D S 1f
+.ENDS pair
+"""
+
+
+def merged(text=FINGERS):
+    return {tuple(line.split()[1:]) for line in pex.convert(text, "pair", ["D", "G", "S", "B"]).splitlines()
+            if line.startswith("X")}
+
+
+def test_fingers_both_ways_round_are_one_instance():
+    fingers = [device for device in merged() if device[-1] == "m=3"]
+    assert fingers == [("D", "G", "S", "B", "sg13_lv_nmos", "w=5e-06", "l=1.3e-07",
+                        "as=1.2e-12", "ad=1.2e-12", "ps=7.14667e-06", "pd=7.14667e-06", "m=3")]
+
+
+def test_unequal_fingers_stay_apart():
+    devices = [device for device in merged() if device[4] == "sg13_lv_nmos"]
+    assert ("D", "G2", "S", "B", "sg13_lv_nmos", "w=5e-06", "l=1.3e-07", "as=1.7e-12", "ad=1.7e-12",
+            "ps=1.068e-05", "pd=1.068e-05", "m=1") in devices
+    assert sum(device[5] == "w=4e-06" for device in devices) == 1
+    assert sum(device[6] == "l=2.6e-07" for device in devices) == 1
+
+
+def test_shorted_dummies_share_both_sides():
+    dummies = [device for device in merged() if device[:4] == ("S", "B", "S", "B")]
+    assert dummies == [("S", "B", "S", "B", "sg13_lv_nmos", "w=5e-06", "l=1.3e-07",
+                        "as=1.325e-12", "ad=1.325e-12", "ps=8.03e-06", "pd=8.03e-06", "m=2")]
+
+
+def test_capacitor_units_merge_by_plate_and_shorted_ones_drop():
+    capacitors = sorted(device for device in merged() if device[2] == "cap_cmim")
+    assert capacitors == [("D", "S", "cap_cmim", "w=3u", "l=3u", "m=2"), ("S", "D", "cap_cmim", "w=3u", "l=3u", "m=1")]
+
+
+def test_resistors_pass_unmerged():
+    assert ("D", "S", "B", "rppd", "w=0.5u", "l=20u", "ps=0", "b=0") in merged()
+
+
+def test_finger_without_areas_fails():
+    with pytest.raises(pex.PexError, match="has no as"):
+        merged(FINGERS.replace(" as=1.7p ad=0.95p", " ad=0.95p", 1))
+
+
+def test_finger_of_several_fingers_fails():
+    with pytest.raises(pex.PexError, match="more than one finger"):
+        merged(FINGERS.replace("w=5u l=0.13u as=1.7p", "w=5u l=0.13u ng=2 as=1.7p", 1))
 
 
 def test_untied_substrate_becomes_ground():
@@ -220,7 +285,9 @@ def test_capacitor_array_extracts(layout, tmp_path):
                      "--run-folder", str(tmp_path / "run")]) == 0
     text = output.read_text()
     assert ".subckt cap_array3 B D T0 T1 T2" in text
-    assert len(elements(text, "X")) == 25
+    devices = elements(text, "X")
+    assert {tuple(device[1:3]): device[-1] for device in devices} == {
+        ("B", "D"): "m=2", ("B", "T2"): "m=4", ("B", "T1"): "m=2", ("B", "T0"): "m=1"}
     assert sum(float(capacitor[3]) for capacitor in elements(text, "C")) == pytest.approx(64.513e-15, rel=1e-4, abs=0)
 
 
@@ -246,3 +313,49 @@ def test_two_topmetal2_lines_couple_as_the_technology_says(tmp_path):
     plate = 8.854e-12 * 4.1 * 3.0 / gap * length * 1e-6
     assert sum(coupling) == pytest.approx(table, rel=0.01, abs=0)
     assert sum(coupling) > plate
+
+
+# a merged instance simulates as its fingers do
+
+SWITCH = """.SUBCKT switch D G S B
+X1 D G S B sg13_lv_nmos w=5u l=0.13u as=1.7p ad=0.95p ps=10.68u pd=5.38u
+X2 S G D B sg13_lv_nmos w=5u l=0.13u as=0.95p ad=0.95p ps=5.38u pd=5.38u
+X3 D G S B sg13_lv_nmos w=5u l=0.13u as=0.95p ad=0.95p ps=5.38u pd=5.38u
+X4 S G D B sg13_lv_nmos w=5u l=0.13u as=0.95p ad=1.7p ps=5.38u pd=10.68u
+C1 D S 0.01f
+.ENDS switch
+"""
+
+
+def test_merged_fingers_simulate_as_the_fingers(tmp_path):
+    from kit import ngspice
+
+    fingers = pex.convert(SWITCH, "switch", ["D", "G", "S", "B"], fingers=True).replace(".subckt switch", ".subckt fingers").replace(".ends switch", ".ends fingers")
+    merged_text = pex.convert(SWITCH, "switch", ["D", "G", "S", "B"])
+    assert sum(line.startswith("X") for line in merged_text.splitlines()) == 1
+    kit = Path(__import__("os").environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    deck = f"""merged against fingers
+.lib {kit}/cornerMOSlv.lib mos_tt
+{fingers}
+{merged_text}
+X1 d1 g1 0 0 fingers
+X2 d2 g2 0 0 switch
+VG1 g1 0 dc 0.7 ac 1
+VG2 g2 0 dc 0.7 ac 1
+VD1 d1 0 dc 0.6 ac 1
+VD2 d2 0 dc 0.6 ac 1
+.control
+set num_threads=1
+op
+print i(vd1) i(vd2)
+ac lin 1 2.4e9 2.4e9
+print imag(i(vg1)) imag(i(vg2)) imag(i(vd1)) imag(i(vd2))
+.endc
+.end
+"""
+    code, output = ngspice(tmp_path, deck)
+    assert code == 0, output[-2000:]
+    values = dict(re.findall(r"^(\S+) = (\S+)$", output, re.M))
+    for first, second in (("i(vd1)", "i(vd2)"), ("imag(i(vg1))", "imag(i(vg2))"), ("imag(i(vd1))", "imag(i(vd2))")):
+        assert float(values[first]) != 0
+        assert float(values[second]) == pytest.approx(float(values[first]), rel=1e-3, abs=0)

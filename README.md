@@ -15,7 +15,10 @@ balanced PA.
 
 The tank's switched array (three binary bits and seven unary units of 8 LSB, with gate
 ramps) and the decoder that drives its ten lines from the six code bits are proof cells
-drawn from these (chapter Switched array and decoder of the manual).
+drawn from these (chapter Switched array and decoder of the manual). The block's class-C
+core, the pair with its tail capacitor, gate bias, spiral and switched array, is drawn by
+`design/phase_shifter/core.py` to its xschem schematic and signed off with its
+own extraction (doc/core.rst).
 
 Sizes are given in µm under the kit's names: `w` is the total width of `ng` fingers, as in
 the kit's devices and xschem symbols. Each primitive returns its cell and its ports (name to
@@ -23,7 +26,7 @@ layer and box), and draws one cell for one set of sizes in a layout. doc/primiti
 the reference. `pelac.devices` also draws sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd devices, and
 `pelac.sizing` sizes the tank (doc/sizing.rst). `pelac.spiral_model` writes the spiral's lumped
 model from its drawn geometry, and `pelac.pex` extracts a cell that holds a spiral with
-klayout-pex (doc/spiral.rst).
+klayout-pex, writing equal fingers and capacitor units as one instance (doc/spiral.rst).
 
 ## Tools
 
@@ -53,7 +56,7 @@ from the tests. `make` exports `/opt/eda/bin/python3` unless the environment set
 |---|---|
 | `pelac/` | the library |
 | `design/primitives/` | proof cells and their schematics |
-| `design/phase_shifter/` | the block |
+| `design/phase_shifter/` | the block: xschem schematics, their generated netlists, the core's layout script |
 | `signoff/` | configurations, the copy of the locked limits, the pending list |
 | `tests/` | pytest; `cases/` for inputs the project writes, `fixtures/` for files from elsewhere, `faults/` for planted patches |
 | `studies/` | short ngspice studies behind the design review |
