@@ -27,11 +27,11 @@ Findings
    * - DR-3
      - The phase wraps at ±180°, so each code is taken relative to code 0 and wrapped into (−180°, 180°]
      - the phase post script's own cases, one straddling ±180°, and the MSB fault
-     - open
+     - met: ``tests/test_phase_post.py``, and ``msb_halved`` caught at 56.2° in the signoff run of the core's issue
    * - DR-4
      - The CI budget was added up at the wrong cost
      - cost of a simulated µs of the extracted block and the wall time of a whole run on this machine
-     - open
+     - the extracted core costs 51.1 CPU s a simulated µs at T/40 (Cost of the core, below); the block open
    * - DR-5
      - The detector cannot sit at 0.7 V from 1.08 V, so V_FB sits near 0.3 V
      - DC run at ss, −40 °C, 1.08 V printing at least 0.15 V across the replica's current source
@@ -43,7 +43,7 @@ Findings
    * - DR-7
      - Layout faults may never reach a simulated row
      - signoff's faults check on the block, every layout fault rebuilding GDS and extraction
-     - open
+     - met for ``msb_halved``, whose build remakes the netlist, the GDS and the extraction; the opened tail waits for the tail device
    * - DR-8
      - The shield check fails a clean layout unless wires inside the rings are exempt by rule
      - the layout check on the clean block, a side wall with a 1 µm gap and a shield without its plane
@@ -67,7 +67,7 @@ Findings
    * - DR-13
      - 6 nH cannot meet both the phase range and the supply current
      - the sizing module's low-Q case against an ngspice tank run within 10 %, and the phase and supply current rows
-     - sizing met (below); the phase and supply current rows open
+     - sizing met (below); ``phase_range`` met on the extracted core, worst 103.7° at ff, 125 °C, 1.08 V; the supply current row open
    * - DR-14
      - Short windows cannot judge the settling rows
      - the step post script's case of a slow loop, which must report the window's length
@@ -268,6 +268,47 @@ Findings of the third round
        sink carries 11.1 of its mirror's 22.6 µA at a V_DS of 31 mV at ss, −40 °C, 1.08 V
      - met for the array; the headroom shortfall raises VB by about 20 mV there
 
+Cost of the core
+----------------
+
+The cost study (``studies/core_cost``, whose README gives the method and every run) ran the
+extracted core with the PA driver at tt, 27 °C, 1.2 V, an ideal 1.6 mA tail and codes 0, 31 and
+63, and read the CPU seconds of each transient apart from its operating point, the median of
+three repeats on a shared machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - form
+     - CPU s a simulated µs
+     - largest move against its reference
+   * - fingers and units as kpex writes them, T/40
+     - 170.3
+     - the reference of the merging
+   * - equal fingers and units merged with ``m``, T/40
+     - 51.1
+     - none (0.000 % and 0.000°)
+   * - merged, couplings under 0.2 fF lumped to ground
+     - 48.5
+     - 0.001 %
+   * - merged, couplings under 1 fF lumped to ground
+     - 44.4
+     - 0.33 % and 0.18° at code 0
+   * - merged, T/20
+     - 27.5
+     - 6.2 % and 5.6° against T/160
+   * - merged, T/80
+     - 98.9
+     - 0.31 % and 0.26° against T/160
+
+Merging is in ``pelac.pex`` and signed off. Lumping saves no more than the spread of the
+repeats and is not taken. T/40 stays the benches' step, although against T/160 it reads the
+amplitude up to 1.5 % low (code 63) and the phase up to 1.3° off (code 31, the resonant code),
+and against T/80 up to 1.2 % and 1.0°, past the 0.5 % and 0.5° of R-19. The phase rows read the
+span from code 0 to 63, which T/40 moves by 0.45°. The miss stands in ``signoff/pending`` as
+``pelac:miss:time_step_t40``. The core alone costs more than the 30 s a simulated µs at T/40
+that R-16 allows the whole block for a CI run of 60 minutes on 2 cores.
+
 Lesser points
 -------------
 
@@ -421,4 +462,6 @@ study has been run since, so all seven are open.
        and the block is held to about 40 MOS instances.
      - a block issue recording the device count and the cost of a simulated µs of the
        first extracted block
-     - open
+     - met for the core: ``pelac.pex`` writes equal fingers and units with ``m``, 16 MOS and
+       36 cap_cmim instances for kpex's 105 fingers and 216 units, 51.1 against 170.3 CPU s
+       a simulated µs with no figure moved (Cost of the core)
