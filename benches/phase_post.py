@@ -10,6 +10,9 @@ from pelac import waveform
 
 CODES = (0, 63)
 DRIFT_LIMIT_PCT = 1.0
+# the deck sets the tail current for this swing; a code that misses it ran at a current bound
+TARGET_VPP = 0.8
+TARGET_TOLERANCE_PCT = 2.0
 VECTORS = ("time", "v(outp)", "v(outn)", "v(inp)", "v(inn)")
 
 
@@ -98,6 +101,10 @@ def readings(folder, fin):
                  if not reading.drift <= DRIFT_LIMIT_PCT]
     if unsettled:
         raise PostError(f"amplitude drifts across the window, more than {DRIFT_LIMIT_PCT} %: {', '.join(unsettled)}")
+    missed = [f"code {code} at {reading.amplitude:.4f} Vpp" for code, reading in found.items()
+              if not abs(reading.amplitude / TARGET_VPP - 1) * 100 <= TARGET_TOLERANCE_PCT]
+    if missed:
+        raise PostError(f"amplitude more than {TARGET_TOLERANCE_PCT} % off {TARGET_VPP} Vpp: {', '.join(missed)}")
     return found
 
 

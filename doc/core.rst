@@ -139,8 +139,9 @@ the amplitude loop. ``benches/phase_post.py`` takes the fundamentals of V(OUTP, 
 V(INP, INN) by a DFT over whole periods, each code's phase relative to code 0 wrapped into
 (−180°, 180°], the range as the largest minus the smallest offset, and the centre as the mean
 of the absolute phases of codes 0 and 63 along the shorter arc between them. A code whose
-amplitude moves by more than 1 % between the halves of its window, or a missing or garbled
-waveform, makes it exit non-zero. Its tests hold a range that straddles ±180°, unequal phases
+amplitude moves by more than 1 % between the halves of its window or lies more than 2 % off
+0.8 Vpp (the current stopped at a bound), or a missing or garbled waveform, makes it exit
+non-zero. Its tests hold a range that straddles ±180°, unequal phases
 in both orders and each kind of bad file.
 
 The signoff run of ``signoff/phase_shifter.toml`` of this issue gave, on the extraction:

@@ -65,12 +65,12 @@ def printed(run):
 
 def test_phase_and_amplitude_of_each_code(tmp_path):
     # output against input: 30 - 10 = 20 and -70 - 15 = -85, so code 63 sits 105 below code 0
-    run_folder(tmp_path, {0: (30.0, 0.8, 10.0), 63: (-70.0, 0.6, 15.0)})
+    run_folder(tmp_path, {0: (30.0, 0.8, 10.0), 63: (-70.0, 0.79, 15.0)})
     readings = post.readings(tmp_path, FREQUENCY)
     assert readings[0].phase == pytest.approx(20.0, abs=0.01)
     assert readings[63].phase == pytest.approx(-85.0, abs=0.01)
     assert readings[0].amplitude == pytest.approx(0.8, rel=1e-3)
-    assert readings[63].amplitude == pytest.approx(0.6, rel=1e-3)
+    assert readings[63].amplitude == pytest.approx(0.79, rel=1e-3)
     assert readings[0].drift == pytest.approx(0.0, abs=1e-3)
     values = post.figures(readings)
     assert values["range_deg"] == pytest.approx(105.0, abs=0.01)
@@ -78,7 +78,7 @@ def test_phase_and_amplitude_of_each_code(tmp_path):
 
 
 def test_script_prints_the_figures(tmp_path):
-    run_folder(tmp_path, {0: (30.0, 0.8, 10.0), 63: (-70.0, 0.6, 15.0)})
+    run_folder(tmp_path, {0: (30.0, 0.8, 10.0), 63: (-70.0, 0.79, 15.0)})
     run = script(tmp_path)
     assert run.returncode == 0, run.stderr
     values = printed(run)
@@ -87,7 +87,7 @@ def test_script_prints_the_figures(tmp_path):
     assert values["range_deg"] == pytest.approx(105.0, abs=0.01)
     assert values["centre_deg"] == pytest.approx(-32.5, abs=0.01)
     assert values["phase_c63_deg"] == pytest.approx(-85.0, abs=0.01)
-    assert values["amp_c63_vpp"] == pytest.approx(0.6, abs=1e-3)
+    assert values["amp_c63_vpp"] == pytest.approx(0.79, abs=1e-3)
 
 
 @pytest.mark.parametrize("first, last, offset, middle", [
@@ -238,8 +238,18 @@ def test_flat_output_fails(tmp_path):
     ({"SIGNOFF_DIR": ""}, "SIGNOFF_DIR"),
 ])
 def test_script_needs_its_environment(tmp_path, environment, message):
-    run_folder(tmp_path, {0: (30.0, 0.8, 10.0), 63: (-70.0, 0.6, 15.0)})
+    run_folder(tmp_path, {0: (30.0, 0.8, 10.0), 63: (-70.0, 0.79, 15.0)})
     run = script(tmp_path, **environment)
     assert run.returncode != 0
     assert message in run.stderr
     assert run.stdout == ""
+
+
+@pytest.mark.parametrize("amplitude, settled", [(0.8 * 1.019, True), (0.8 * 0.981, True), (0.8 * 1.021, False), (0.8 * 0.979, False)])
+def test_code_off_the_target_swing_fails(tmp_path, amplitude, settled):
+    run_folder(tmp_path, {0: (30.0, 0.8, 10.0), 63: (-70.0, amplitude, 15.0)})
+    if settled:
+        assert post.readings(tmp_path, FREQUENCY)[63].amplitude == pytest.approx(amplitude, rel=1e-3)
+    else:
+        with pytest.raises(post.PostError, match="off 0.8 Vpp: code 63"):
+            post.readings(tmp_path, FREQUENCY)
