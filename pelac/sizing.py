@@ -59,6 +59,8 @@ SPIRAL = {"turns": 4, "width": 8.0, "spacing": 2.1, "outer": 295.0}
 
 NOMINAL_TEMPERATURE = 27.0
 LOW_Q_RESISTANCE = 1.3
+# fundamental differential current over tail current of the class-C pair, the plan's figure
+PULSE_EFFICIENCY = 0.85
 SOLVER_STEPS = 200
 
 
@@ -154,6 +156,23 @@ def side_capacitance(tank, code, cap_factor=1.0):
     if not 0 <= code <= tank.codes:
         raise ValueError(f"code {code} is outside 0 to {tank.codes}")
     return tank.c_min + cap_factor * code * tank.lsb
+
+
+def tail_current(tank, code, peak=0.4, temperature=NOMINAL_TEMPERATURE, cap_factor=1.0,
+                 resistance_factor=1.0, efficiency=PULSE_EFFICIENCY):
+    """Tail current for a differential peak swing at a code, peak / (efficiency |Z_d|)."""
+    _positive("peak", peak)
+    _positive("efficiency", efficiency)
+    _positive("cap_factor", cap_factor)
+    if efficiency > 1:
+        raise ValueError(f"efficiency must not exceed 1, got {efficiency}")
+    capacitance = side_capacitance(tank, code, cap_factor)
+    parallel_l, parallel_r = half_tank(tank.frequency, tank.inductance, tank.q, tank.tc1,
+                                       tank.shunt, temperature, resistance_factor)
+    omega = 2 * math.pi * tank.frequency
+    side = complex(1 / parallel_r, omega * capacitance - 1 / (omega * parallel_l))
+    # the two sides are in series across the outputs
+    return peak * abs(side) / (2 * efficiency)
 
 
 def phase_range(tank, temperature=NOMINAL_TEMPERATURE, cap_factor=1.0, resistance_factor=1.0):

@@ -48,6 +48,13 @@ def test_ports_are_the_schematic_ports(drawn):
 
 
 def test_ports_are_pins(drawn):
+    # the inner nets' names for probes are text alone and are no ports
+    cell, ports = drawn
+    index = cell.layout().layer(*layer_map()["Metal1.text"])
+    inner = [shape for shape in cell.shapes(index).each() if shape.is_text() and shape.text_string in ("GA", "GB", "VG")]
+    assert len(inner) == 3
+    for shape in inner:
+        cell.shapes(index).erase(shape)
     assert_ports_are_pins(drawn)
 
 
@@ -59,7 +66,10 @@ def test_only_the_spiral_stays_a_cell_of_its_own():
     assert children == {"core_spiral"}
     spiral = layout.cell("core_spiral")
     assert texts(spiral) == {"LA": {"IND.text"}, "LB": {"IND.text"}, "LC": {"IND.text"}}
-    assert set(texts(cell)) == set(pex.schematic_ports(SCHEMATIC.read_text(), "core"))
+    found = texts(cell)
+    ports = set(pex.schematic_ports(SCHEMATIC.read_text(), "core"))
+    assert set(found) == ports | {"GA", "GB", "VG"}
+    assert {name: found[name] for name in ("GA", "GB", "VG")} == {name: {"Metal1.text"} for name in ("GA", "GB", "VG")}
 
 
 def test_array_tank_ends_face_the_spiral(drawn):

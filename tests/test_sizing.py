@@ -141,6 +141,53 @@ def test_refusals(changes, name):
         sizing.size_tank(**changes)
 
 
+# tail current
+
+def test_tail_current_at_resonance_by_hand(tank):
+    # a side: 7.0686 ohm on 3.75 nH, Q 8, so 459.46 ohm, in parallel with 2 kohm
+    parallel_l, _ = sizing.half_tank(2.4e9, 7.5e-9, 8, 3800e-6, 4000, 27)
+    centre = sizing.resonant_capacitance(2.4e9, parallel_l)
+    tuned = dataclasses.replace(tank, c_min=centre, c_max=centre + 63 * tank.lsb)
+    assert sizing.tail_current(tuned, 0) == pytest.approx(0.4 / (0.85 * 747.26), rel=1e-4)
+
+
+def test_tail_current_off_resonance_by_hand(tank):
+    omega = 2 * math.pi * 2.4e9
+    parallel_l, parallel_r = sizing.half_tank(2.4e9, 7.5e-9, 8, 3800e-6, 4000, 125, 1.3)
+    capacitance = tank.c_min + 1.1 * 63 * tank.lsb
+    side = 1 / (1 / parallel_r + 1j * omega * capacitance + 1 / (1j * omega * parallel_l))
+    expected = 0.4 / (0.85 * abs(2 * side))
+    assert sizing.tail_current(tank, 63, temperature=125, cap_factor=1.1,
+                               resistance_factor=1.3) == pytest.approx(expected, rel=1e-12)
+
+
+def test_tail_current_scales_with_swing_and_efficiency(tank):
+    base = sizing.tail_current(tank, 10)
+    assert sizing.tail_current(tank, 10, peak=0.2) == pytest.approx(base / 2, rel=1e-12)
+    assert sizing.tail_current(tank, 10, efficiency=2 / math.pi) == pytest.approx(
+        base * 0.85 * math.pi / 2, rel=1e-12)
+
+
+def test_tail_current_highest_at_the_ends(tank):
+    currents = [sizing.tail_current(tank, code) for code in range(64)]
+    assert max(currents) in (currents[0], currents[63])
+    assert min(currents) == currents[31] or min(currents) == currents[32]
+
+
+@pytest.mark.parametrize("changes, name", [
+    ({"code": 64}, "code 64"),
+    ({"code": -1}, "code -1"),
+    ({"peak": 0}, "peak"),
+    ({"efficiency": 0}, "efficiency"),
+    ({"efficiency": 1.2}, "efficiency"),
+    ({"cap_factor": 0}, "cap_factor"),
+])
+def test_tail_current_refusals(tank, changes, name):
+    arguments = dict({"code": 0}, **changes)
+    with pytest.raises(ValueError, match=name):
+        sizing.tail_current(tank, **arguments)
+
+
 # cap_cmim
 
 def test_mim_capacitance_by_hand():

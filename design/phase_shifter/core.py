@@ -124,6 +124,12 @@ def pin(canvas, ports, metal, area, net):
     ports[net] = canvas.pin(metal, area.left, area.bottom, area.right, area.top, net)
 
 
+def label(canvas, metal, area, net):
+    # an inner net's name for probes of the extraction, on the text purpose and with no pin
+    centre = area.center()
+    canvas.cell.shapes(canvas.index(f"{metal}.text")).insert(db.Text(net, db.DTrans(centre.x, centre.y).to_itype(canvas.layout.dbu)))
+
+
 def capacitor(top, scratch, side, x0, y1, name):
     # MIM from x0 rightwards and from y1 downwards
     drawn = cap_cmim(scratch, side, side)
@@ -260,10 +266,15 @@ def draw(layout):
         via_stack(canvas, head.left, head.bottom, head.right, head.top, bottom=1, top=3)
         rect(canvas, "Metal3", down)
 
+    label(canvas, "Metal1", mos["GA"], "GA")
+    label(canvas, "Metal1", mos["GB"], "GB")
+
     # bias: the PLUS heads of the gate resistors to the divider
     ga_plus, gb_plus = gate_resistors["GA"]["PLUS"], gate_resistors["GB"]["PLUS"]
     vg_y = ga_plus.center().y
-    rect(canvas, "Metal1", box(DIVIDER_X[0] - 0.2, vg_y - WIRE_UM / 2, ga_plus.right, vg_y + WIRE_UM / 2))
+    vg_wire = box(DIVIDER_X[0] - 0.2, vg_y - WIRE_UM / 2, ga_plus.right, vg_y + WIRE_UM / 2)
+    rect(canvas, "Metal1", vg_wire)
+    label(canvas, "Metal1", vg_wire, "VG")
     upper = resistor(top, scratch, DIVIDER_TOP_L_UM, DIVIDER_X[0], DIVIDER_TOP_UM, f"{NAME}_divider_top")
     lower = resistor(top, scratch, DIVIDER_BOTTOM_L_UM, DIVIDER_X[1], DIVIDER_TOP_UM, f"{NAME}_divider_bottom")
     rect(canvas, "Metal1", box(upper["MINUS"].left, upper["MINUS"].bottom, lower["MINUS"].right, vg_y + WIRE_UM / 2))
