@@ -234,3 +234,175 @@ resonance towards code 63 and the spiral's resistance is highest. The fault ``ms
 which halves lines U3 to U6 in the array's schematic and layout generator and remakes the
 netlist, the GDS and the extraction, takes it to 56.2° at ff, 125 °C, 1.32 V (6 of the 12
 points under 90°), and signoff's faults check counts it caught.
+
+Open-loop study
+---------------
+
+``studies/core_open_loop`` (its README gives the method and every run) sets each of the 64
+codes to 0.8 Vpp with the tail current that the code needs, at every corner point, at the
+low-Q case of the tank's sizing (tt MOS, 125 °C, the spiral's resistance 30 % over its model,
+at cap_wcs and cap_bcs) and at tt, 27 °C, 1.2 V. |Z| is the output's fundamental over that of
+the pair's differential channel current, and η that current's fundamental over the tail
+current, so that I_T = 0.4 V / (η·|Z|). The points marked "with R_b" add a 4 kΩ resistor
+across the outputs, the detector's drain-bias load that the sizing holds (R-7). The run of
+this issue on the extraction gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - range
+     - worst I_T, code
+     - least I_T, code
+     - η at worst
+     - CM at 4.8 GHz, code 0 / 63
+     - V(TAIL) at worst
+   * - tt, −40 °C, 1.08 V
+     - 137.0°
+     - 1.68 mA, 0
+     - 0.341 mA, 33
+     - 0.74
+     - 9.9 / 8.0 mV
+     - 294 mV
+   * - tt, −40 °C, 1.32 V
+     - 138.0°
+     - 1.70 mA, 0
+     - 0.329 mA, 34
+     - 0.74
+     - 9.8 / 7.9 mV
+     - 461 mV
+   * - tt, 125 °C, 1.08 V
+     - 113.1°
+     - 1.88 mA, 0
+     - 0.695 mA, 31
+     - 0.67
+     - 8.2 / 7.6 mV
+     - 359 mV
+   * - tt, 125 °C, 1.32 V
+     - 114.3°
+     - 1.89 mA, 0
+     - 0.673 mA, 31
+     - 0.67
+     - 8.1 / 7.5 mV
+     - 528 mV
+   * - ss, −40 °C, 1.08 V
+     - 140.7°
+     - 1.59 mA, 0
+     - 0.339 mA, 27
+     - 0.76
+     - 10.2 / 10.4 mV
+     - 256 mV
+   * - ss, −40 °C, 1.32 V
+     - 141.7°
+     - 1.60 mA, 0
+     - 0.325 mA, 29
+     - 0.76
+     - 10.1 / 10.2 mV
+     - 423 mV
+   * - ss, 125 °C, 1.08 V
+     - 118.9°
+     - 1.85 mA, 63
+     - 0.681 mA, 27
+     - 0.68
+     - 8.4 / 9.2 mV
+     - 312 mV
+   * - ss, 125 °C, 1.32 V
+     - 120.2°
+     - 1.83 mA, 63
+     - 0.660 mA, 27
+     - 0.68
+     - 8.3 / 9.0 mV
+     - 482 mV
+   * - ff, −40 °C, 1.08 V
+     - 130.4°
+     - 1.76 mA, 0
+     - 0.340 mA, 41
+     - 0.74
+     - 9.9 / 5.9 mV
+     - 337 mV
+   * - ff, −40 °C, 1.32 V
+     - 131.4°
+     - 1.78 mA, 0
+     - 0.330 mA, 41
+     - 0.73
+     - 9.7 / 5.8 mV
+     - 504 mV
+   * - ff, 125 °C, 1.08 V
+     - 103.8°
+     - 1.99 mA, 0
+     - 0.700 mA, 39
+     - 0.66
+     - 8.2 / 6.0 mV
+     - 401 mV
+   * - ff, 125 °C, 1.32 V
+     - 104.8°
+     - 2.01 mA, 0
+     - 0.681 mA, 39
+     - 0.65
+     - 8.1 / 6.0 mV
+     - 570 mV
+   * - tt, 27 °C, 1.2 V
+     - 127.4°
+     - 1.74 mA, 0
+     - 0.463 mA, 33
+     - 0.72
+     - 9.3 / 8.0 mV
+     - 406 mV
+   * - tt, 27 °C, 1.2 V, with R_b
+     - 117.9°
+     - 1.80 mA, 0
+     - 0.607 mA, 33
+     - 0.72
+     - 9.3 / 8.2 mV
+     - 402 mV
+   * - low-Q, cap_wcs
+     - 108.9°
+     - 2.06 mA, 63
+     - 0.875 mA, 25
+     - 0.66
+     - 8.5 / 9.7 mV
+     - 436 mV
+   * - low-Q, cap_wcs, with R_b
+     - 102.0°
+     - 2.17 mA, 63
+     - 1.04 mA, 26
+     - 0.65
+     - 8.6 / 9.8 mV
+     - 430 mV
+   * - low-Q, cap_bcs
+     - 94.6°
+     - 2.05 mA, 0
+     - 0.881 mA, 39
+     - 0.65
+     - 8.4 / 6.8 mV
+     - 433 mV
+   * - low-Q, cap_bcs, with R_b
+     - 87.1°
+     - 2.15 mA, 0
+     - 1.05 mA, 35
+     - 0.64
+     - 8.4 / 7.1 mV
+     - 428 mV
+
+The worst code needs at most 2.01 mA at the corner points (ff, 125 °C, 1.32 V, code 0), the
+plan's target, and the least is 0.325 mA, 6.2 times less. The amplitude control's 0.4 mA then
+leaves about 0.1 mA of the supply current row. The range holds 90° with 13.8° to spare at the
+corner points, but at the low-Q case at cap_bcs it gives 94.6°, under the 95° the tank was
+sized for, and 87.1° once the detector's 4 kΩ is across the tank. The common-mode voltage at
+4.8 GHz is 8.0 to 10.4 mV at codes 0 and 63 (3.2 mV at the least, near resonance) with an
+ideal supply at the centre tap, over the 4 mV goal of DR-10, so the detector must not read one
+node's trough alone. At ss, −40 °C, 1.08 V the tail node sits at 256 mV while the pair draws
+1.59 mA, the headroom the tail device will have.
+
+Against ``pelac.sizing`` the range is within 10 % at every point, −2.5 to −9.8 %. The worst
+tail current misses by +7.1 to +48.8 %, most at ff and cap_bcs, where code 0 lies furthest
+from resonance: η at the worst code is 0.64 to 0.76 against the 0.85 that
+``sizing.tail_current`` takes, and the sizing's tank model and the extraction part most at the
+end codes. These misses are listed in ``signoff/pending``.
+
+Cost
+----
+
+The merged extraction costs 51.1 CPU s a simulated µs at T/40 with the PA driver on it (the
+design review's Cost of the core gives the cuts tried), and the open-loop study's runs, with
+their start-up, 61 to 65 s.

@@ -51,11 +51,11 @@ Findings
    * - DR-9
      - The OTA's floor keeps the tail current up at ff, −40 °C
      - DC runs at ss 125 °C (OTA at its ceiling) and ff −40 °C (OTA at its floor) printing the tail current ratio
-     - open
+     - open; the core's open-loop study asks 2.01 mA at most and 0.325 mA at least, 6.2:1, where the plan sized the tail for about 4:1
    * - DR-10
      - The detector reads the common-mode second harmonic
      - the sweep's cm2f_mv at every code against a goal of 4 mV, and a spiral model with coupled halves
-     - spiral model met (chapter Spiral model, k = 0.775, common-mode L 0.244 nH); cm2f_mv open
+     - spiral model met (chapter Spiral model, k = 0.775, common-mode L 0.244 nH); the core's open-loop study reads 8.0 to 10.4 mV at codes 0 and 63, over the goal (``pelac:miss:cm_4g8``); cm2f_mv open
    * - DR-11
      - Noise at V_FB is multiplied on its way to V_REF, and the detector alone breaks the row
      - the noise row at every corner point, and the .noise contributions by device at tt
@@ -189,7 +189,10 @@ Findings of the switched-array work
      - The core's drawing holds those parts to 399 fF a side at tt, or the ratio is sized
        again with the larger C_min.
      - the core's open-loop study and the ``phase_range`` row
-     - open
+     - met for the core: the extracted core at code 0 reads 744 fF a side at tt in an .ac at
+       its DC point (PA driver on, 14 fF across the tank included), 331 fF beside the array,
+       and the phase bench centres its range within 6° of 0 at every corner point; the
+       detector's coupling is still to come
 
 Attempts at the carry of R-11
 -----------------------------
@@ -324,7 +327,7 @@ Lesser points
      - open
    * - A class-C η near 0.8 needs a tail capacitor of 2 to 10 pF; without one η is about 0.6
      - the core's open-loop study
-     - open
+     - with 3.77 pF of tail capacitor η is 0.64 to 0.84 over the codes, lowest at 125 °C and at the end codes
    * - The noise bench sets the OTA's in-loop operating point before .noise
      - the noise bench on the aac cell
      - open
@@ -435,7 +438,8 @@ study has been run since, so all seven are open.
        model and in the current budget.
      - the core's open-loop study with the detector's load in place, and the
        ``phase_range`` row
-     - open
+     - open; with 4 kΩ across the extracted core the low-Q range falls from 94.6 to 87.1° at
+       cap_bcs and the worst current rises from 2.05 to 2.15 mA (``pelac:miss:core_low_q_range``)
    * - R-8
      - Near the centre code one LSB is 2 to 4° of phase, so the binary cure's dip of 2.5
        to 3 LSB reads 6 to 12° against the 5° of ``lsb_step_phase``. The unary cure needs a

@@ -133,3 +133,15 @@ The switches are ideal in this bench, so their loss and off-state capacitance ar
 the range. The 5° between the 95° sized here and the 90° of the phase range row are kept
 for them and for the spiral's model. The drawn switched array and its own sizing are in
 the chapter Switched array and decoder.
+
+Tail current
+------------
+
+``tail_current(tank, code, peak=0.4, ...)`` gives the tail current for a differential peak
+swing at a code as peak / (η·|Z_d|), with |Z_d| the two sides of the half tank in series at
+the code's capacitance and η = ``PULSE_EFFICIENCY`` = 0.85, the plan's ratio of the
+differential fundamental current to the tail current. The core's open-loop study compares it
+with ngspice on the extracted core at every corner point and at the low-Q case (chapter
+Class-C core). Its range is within 10 % there, and its worst current is 7 to 49 % under
+ngspice's, because η at the end codes is 0.64 to 0.76, and the miss stands in
+``signoff/pending``.

@@ -182,17 +182,14 @@ def test_pair_check_just_outside(tmp_path, monkeypatch, carried):
         study.measure(bench(tmp_path), 0, 1e-3)
 
 
-@pytest.mark.xfail(strict=True, reason="pair_devices gives a device drawn with its drain on TAIL the sign -1, but "
-                                       "ngspice 45's PSP reads such a device's ids positive, as for one drawn the "
-                                       "other way, so pair_current adds its channel current where it should take "
-                                       "it away and |Z| and eta are wrong for such an extraction")
-def test_drive_of_a_device_drawn_from_tail(tmp_path, monkeypatch):
-    # ids as ngspice reads it either way round
-    monkeypatch.setattr(study, "run", fake_run(core_waves(), []))
-    pair = [("x1.xm1", 1, "OUTN"), ("x1.xm2", -1, "OUTP")]
-    found = study.measure(bench(tmp_path, pair=pair), 0, 1e-3)
-    assert found["impedance_ohm"] == pytest.approx(0.4 / 0.7e-3, rel=1e-6)
-    assert found["efficiency"] == pytest.approx(0.7, rel=1e-6)
+def test_device_drawn_from_tail_counts_as_one_drawn_to_it(tmp_path):
+    # the kit's PSP reads ids positive either way round
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(".subckt core INP INN OUTP OUTN TAIL VDD VSS\n"
+                       "X1 OUTN GA TAIL VSS sg13_lv_nmos w=5e-06 l=1.3e-07 m=16\n"
+                       "X2 TAIL GB OUTP VSS sg13_lv_nmos w=5e-06 l=1.3e-07 m=16\n"
+                       ".ends core\n")
+    assert study.pair_devices("extracted", netlist) == [("x1.x1", 1, "OUTN"), ("x1.x2", 1, "OUTP")]
 
 
 def test_pair_devices_of_an_extraction(tmp_path):

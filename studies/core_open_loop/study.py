@@ -176,7 +176,10 @@ def gate_nodes(netlist, path):
 
 
 def pair_devices(netlist, path):
-    """The pair's devices as ngspice names them, each with the sign of its channel current into its output."""
+    """The pair's devices as ngspice names them, each with the sign of its channel current into its output.
+
+    The kit's PSP gives ids positive whichever way round a device is drawn, so the sign is one.
+    """
     if netlist == "schematic":
         return [("x1.xm1", 1, "OUTN"), ("x1.xm2", 1, "OUTP")]
     found, inside = [], False
@@ -194,7 +197,7 @@ def pair_devices(netlist, path):
                 if (drain, source) == (output, "TAIL"):
                     found.append((f"x1.{words[0].lower()}", 1, output))
                 elif (drain, source) == ("TAIL", output):
-                    found.append((f"x1.{words[0].lower()}", -1, output))
+                    found.append((f"x1.{words[0].lower()}", 1, output))
     if {output for *_, output in found} != {"OUTN", "OUTP"}:
         raise StudyError(f"{path} holds no pair devices from TAIL to OUTN and OUTP")
     return found

@@ -51,7 +51,7 @@ pelac.waveform): the amplitude is the mean of V(OUTP,OUTN) peak to peak, the pha
 V(OUTP,OUTN) against V(INP,INN), and I(VDD) the mean over the same window. The two halves of the
 window agree within 0.002 % and 0.001°, so every run is settled.
 
-ngspice's own rusage times are wall time in this build: in a check by hand outside the study, two
+ngspice's own rusage times are wall time in this build: in a one-off check outside the study, two
 runs pinned to one core read 2.02 s of transient analysis time for 1.17 s of user time each. The cost is therefore taken from the user
 seconds of the ngspice processes, which the study reads with wait4. Each run folder runs the same
 deck twice, first with an operating point alone and then with the transient; the difference of the

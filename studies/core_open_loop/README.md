@@ -70,13 +70,57 @@ two versions within a point. `make NETLIST=extracted -j4` does the same on build
 under build/core_open_loop/extracted. If the extraction keeps no net named GA and GB, the gates are
 given as `GATES='x1.<net> x1.<net>'`.
 
-## Results
+## Results on the extraction
+
+The core is signed off on its extraction, so these are the figures that stand. They come from one
+run of `make -j6 NETLIST=extracted` in this folder on 2026-12-23, on build/pex/core.spice as
+`make pex` wrote it from the layout with the gate labels (sha256 starting 76c7d80c138f4945), the L
+and R model of the spiral (093892b529695dcc) and the PA driver (5b7477113d2aa4c3): 3293 ngspice
+runs, 154.8 simulated µs, 61 to 65 s a simulated µs with each run's start-up. `make table
+NETLIST=extracted` prints the tables again, and build/core_open_loop/extracted/codes.csv holds every
+code.
+
+| point | range (deg) | code 0 (deg) | code 63 (deg) | worst I_T (mA) | at code | least I_T (mA) | at code | abs Z at worst (ohm) | eta at worst | CM 4.8 GHz code 0 (mV) | code 63 (mV) | largest (mV) | at code | V(TAIL) at worst (mV) | gate at worst (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_m40_108 | 136.99 | 68.04 | -68.96 | 1.678 | 0 | 0.341 | 33 | 320.1 | 0.744 | 9.88 | 8.02 | 9.88 | 0 | 293.7 | 811.1 |
+| tt_m40_132 | 138.02 | 68.18 | -69.84 | 1.696 | 0 | 0.329 | 34 | 318.1 | 0.741 | 9.76 | 7.88 | 9.76 | 0 | 460.6 | 991.0 |
+| tt_125_108 | 113.09 | 57.30 | -55.79 | 1.876 | 0 | 0.695 | 31 | 318.6 | 0.668 | 8.20 | 7.59 | 8.20 | 0 | 359.4 | 810.7 |
+| tt_125_132 | 114.26 | 57.53 | -56.73 | 1.894 | 0 | 0.673 | 31 | 316.5 | 0.666 | 8.05 | 7.46 | 8.05 | 0 | 527.9 | 990.6 |
+| ss_m40_108 | 140.65 | 68.07 | -72.58 | 1.585 | 0 | 0.339 | 27 | 331.2 | 0.762 | 10.23 | 10.38 | 10.38 | 63 | 255.5 | 811.3 |
+| ss_m40_132 | 141.73 | 68.22 | -73.51 | 1.601 | 0 | 0.325 | 29 | 329.1 | 0.759 | 10.13 | 10.21 | 10.21 | 63 | 422.5 | 991.2 |
+| ss_125_108 | 118.93 | 57.03 | -61.90 | 1.848 | 63 | 0.681 | 27 | 316.7 | 0.684 | 8.40 | 9.22 | 9.22 | 63 | 312.0 | 810.8 |
+| ss_125_132 | 120.18 | 57.28 | -62.90 | 1.830 | 63 | 0.660 | 27 | 319.4 | 0.684 | 8.27 | 9.03 | 9.03 | 63 | 482.1 | 990.7 |
+| ff_m40_108 | 130.40 | 68.29 | -62.10 | 1.762 | 0 | 0.340 | 41 | 308.8 | 0.735 | 9.87 | 5.88 | 9.87 | 0 | 336.6 | 811.0 |
+| ff_m40_132 | 131.39 | 68.43 | -62.96 | 1.780 | 0 | 0.330 | 41 | 307.0 | 0.731 | 9.74 | 5.78 | 9.74 | 0 | 503.7 | 990.9 |
+| ff_125_108 | 103.75 | 57.84 | -45.91 | 1.994 | 0 | 0.700 | 39 | 306.4 | 0.655 | 8.23 | 6.02 | 8.23 | 0 | 400.9 | 810.6 |
+| ff_125_132 | 104.77 | 58.06 | -46.71 | 2.011 | 0 | 0.681 | 39 | 304.6 | 0.653 | 8.08 | 5.95 | 8.08 | 0 | 569.7 | 990.5 |
+| tt_27_120 | 127.44 | 63.78 | -63.67 | 1.741 | 0 | 0.463 | 33 | 318.9 | 0.720 | 9.26 | 7.96 | 9.26 | 0 | 405.7 | 900.9 |
+| tt_27_120_load | 117.86 | 59.85 | -58.01 | 1.797 | 0 | 0.607 | 33 | 311.1 | 0.715 | 9.28 | 8.22 | 9.28 | 0 | 402.3 | 900.9 |
+| low_q_wcs | 108.89 | 50.90 | -57.99 | 2.059 | 63 | 0.875 | 25 | 294.2 | 0.661 | 8.49 | 9.68 | 9.68 | 63 | 435.8 | 900.6 |
+| low_q_wcs_load | 102.00 | 47.50 | -54.49 | 2.167 | 63 | 1.036 | 26 | 283.2 | 0.653 | 8.58 | 9.80 | 9.80 | 63 | 430.2 | 900.6 |
+| low_q_bcs | 94.61 | 53.32 | -41.29 | 2.053 | 0 | 0.881 | 39 | 300.9 | 0.648 | 8.36 | 6.80 | 8.36 | 0 | 433.1 | 900.6 |
+| low_q_bcs_load | 87.12 | 50.05 | -37.07 | 2.152 | 0 | 1.049 | 35 | 290.6 | 0.640 | 8.39 | 7.07 | 8.39 | 0 | 428.0 | 900.6 |
+
+The ranges at the twelve corner points agree with the phase bench of signoff's run on the same
+extraction to 0.02°. The extraction holds the capacitance that the schematic lacks, so the
+resonance sits at code 22 to 36 and the worst code is code 0 or 63. η is 0.64 to 0.84 over the
+codes and points, lowest at 125 °C and at the end codes. The common-mode voltage at 4.8 GHz is 3.2
+to 10.4 mV over the codes, and 8.0 to 10.4 mV at code 0 or 63, over the 4 mV goal of DR-10.
+
+Against pelac.sizing the range is within 10 % at every point (−2.5 to −9.8 %), and the worst tail
+current misses by +7.1 to +48.8 %, above all at ff and at cap_bcs, where code 0 lies furthest from
+resonance. The causes: η at the worst code is 0.64 to 0.76 against the 0.85 that tail_current
+takes (+12 to +33 %), and at code 0 the tank's angle is 57 to 68° at the corner points, where the sizing's model and the
+extraction part most. The largest |Z| is 13 to 20 % over the sizing's, so near resonance the sizing
+overstates the current.
+
+## Results on the schematic
 
 The figures of this section come from one run of `make -j4` in this folder on 2026-12-23, on the
 schematic netlist: core.spice as generated from core.sch (sha256 starting fa0c9696d9a2f932), the
 full spiral model (1c09ee1eea9533e7) and the PA driver (5b7477113d2aa4c3). `make table` prints them
-again with the per-code comparison, and codes.csv holds every code. The extracted netlist has not
-been run.
+again with the per-code comparison, and codes.csv holds every code. The schematic holds no wiring
+and no spiral capacitance from the layout, so its resonance sits far above the extraction's.
 
 The worst code is code 0 at every point, and the largest common-mode voltage at 4.8 GHz is at code
 0 as well. The phases of codes 0 and 63 are absolute, the others relative to code 0; |Z| and η
@@ -110,7 +154,7 @@ step at every point, by 0.08 to 7.9°. Every measured run read 0.798 to 0.802 Vp
 and 18 four. The .ac at the DC point reads |Z| 3 to 21 % under the fundamentals' ratio, and its angle
 −4 to +23° off, because the pair loads the tank there at its DC current in saturation.
 
-## Against pelac.sizing
+## The schematic against pelac.sizing
 
 The resonant code is where the tank's angle passes zero, between two codes; the largest |Z_d| is
 the sizing's at its resonance and the largest ngspice |Z| over the codes. A difference is ngspice's
@@ -156,7 +200,7 @@ both low_q_bcs cases miss the range (−16 to −23 %). The causes, in order of 
   to 32° below zero. At ss the capacitance at wcs moves the resonance down towards the middle, and
   the range comes within 3 % of the sizing's.
 
-## Findings
+## Findings on the schematic
 
 The range meets the 90° of the phase_range row at every corner point, with 0.14° to spare at
 ff_125_108, but not at the low-Q case at cap_bcs, which gives 84.9° and 79.7° with the detector's
