@@ -154,7 +154,7 @@ def beside(cap, y):
     return box(left, y - STACK_UM / 2, left + STACK_UM, y + STACK_UM / 2)
 
 
-def head_pad(canvas, head, bottom=1):
+def head_pad(canvas, head):
     # a pad over a resistor head wide enough for a via stack
     area = box(head.left - 0.3, head.center().y - 0.5, head.right + 0.3, head.center().y + 0.5)
     rect(canvas, "Metal1", area)
