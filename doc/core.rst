@@ -114,6 +114,10 @@ the pair's ring and the array. The divider's two rppd lie beside the array on th
 cell is 355 × 911 µm (323 470 µm², signoff's ``core.area_um2``), and the room beside the
 array on the right is left for the amplitude control.
 
+The gate nets GA and GB and the bias net VG carry text labels on Metal1 with no pin, so that
+benches can probe them on the extraction (``v(x1.ga)``); the kit's LVS lists them as extra
+pins of the layout and passes.
+
 The kit's LVS deck names the spiral's lead nets LA, LB and LC after its IND labels, and its
 strict port check then refuses the core's ports OUTP, OUTN and VDD on the same nets. The
 spiral is therefore written as a cell of its own in the GDS, where those names stay, and

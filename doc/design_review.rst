@@ -270,6 +270,21 @@ Findings of the third round
      - ``swa_q`` (31.5 at ss in the same signoff run) and the carry-step study, where the
        sink carries 11.1 of its mirror's 22.6 µA at a V_DS of 31 mV at ss, −40 °C, 1.08 V
      - met for the array; the headroom shortfall raises VB by about 20 mV there
+   * - R-16
+     - The array alone costs 32 to 39 s a simulated µs, so a CI run of the whole block takes
+       100 to 107 minutes on 2 cores.
+     - The budget states both machines, and every block issue records the cost and the wall
+       time of ``.ci/run`` on 8 cores and under ``taskset -c 0,1``.
+     - the extracted core's 51.1 CPU s a simulated µs (Cost of the core); ``.ci/run`` with the
+       core's phase rows and faults took 1493 s under ``taskset -c 0,1`` (closing note of the
+       core's issue)
+     - open; the core alone is over the 30 s a simulated µs for which the block was budgeted
+   * - R-19
+     - T/20 moves the amplitude and phase too far.
+     - T/40 is the benches' step, confirmed against T/80 on the extracted core.
+     - the core cost study
+     - missed: T/40 reads up to 1.2 % and 1.0° off T/80 and 1.5 % and 1.3° off T/160
+       (``pelac:miss:time_step_t40``); the phase rows' span moves by 0.45°
 
 Cost of the core
 ----------------
