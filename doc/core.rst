@@ -79,7 +79,8 @@ down by a few LSB.
      - function
    * - INP, INN
      - Metal5
-     - input, the coupling capacitors' bottom plates, at the right and left edges
+     - input, 0.8 Vpp differential from a low-impedance source; the coupling capacitors'
+       bottom plates, at the right and left edges
    * - OUTP, OUTN
      - TopMetal2
      - tank nodes, at the array's tank ends
@@ -148,7 +149,8 @@ amplitude moves by more than 1 % between the halves of its window or lies more t
 non-zero. Its tests hold a range that straddles ±180°, unequal phases
 in both orders and each kind of bad file.
 
-The signoff run of ``signoff/phase_shifter.toml`` of this issue gave, on the extraction:
+The signoff run of ``signoff/phase_shifter.toml`` of this issue gave, on the extraction
+with a 0.8 Vpp differential sine at INP and INN from ideal sources:
 
 .. list-table::
    :header-rows: 1
@@ -232,6 +234,9 @@ The signoff run of ``signoff/phase_shifter.toml`` of this issue gave, on the ext
      - −46.7°
      - 2.01 / 1.03 mA
 
+A weaker drive narrows the range, and 0.4 Vpp misses the specification's 90° at ff,
+125 °C, 1.08 V.
+
 Rows ``phase_range`` (at least 90°) and ``phase_centre`` (within ±45°) are met at every
 corner point. The worst range, 103.7°, is at ff, 125 °C, where the MIM corner moves the
 resonance towards code 63 and the spiral's resistance is highest. The fault ``msb_halved``,
@@ -245,9 +250,9 @@ Open-loop study
 ``studies/core_open_loop`` (its README gives the method and every run) sets each of the 64
 codes to 0.8 Vpp with the tail current that the code needs, at every corner point, at the
 low-Q case of the tank's sizing (tt MOS, 125 °C, the spiral's resistance 30 % over its model,
-at cap_wcs and cap_bcs) and at tt, 27 °C, 1.2 V. |Z| is the output's fundamental over that of
+at cap_wcs and cap_bcs) and at tt, 27 °C, 1.2 V. \|Z\| is the output's fundamental over that of
 the pair's differential channel current, and η that current's fundamental over the tail
-current, so that I_T = 0.4 V / (η·|Z|). The points marked "with R_b" add a 4 kΩ resistor
+current, so that I_T = 0.4 V / (η·\|Z\|). The points marked "with R_b" add a 4 kΩ resistor
 across the outputs, the detector's drain-bias load that the sizing holds (R-7). The run of
 this issue on the extraction gave:
 

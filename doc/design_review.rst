@@ -346,6 +346,9 @@ Lesser points
    * - The noise bench sets the OTA's in-loop operating point before .noise
      - the noise bench on the aac cell
      - open
+   * - The switched array's Q at code 63 leaves out its bottom-plate wiring, which both extractions miss, and the core's range needs its 0.8 Vpp drive
+     - the chapters Switched array and decoder and Class-C core
+     - met: both say so
 
 Second review
 -------------

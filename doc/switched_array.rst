@@ -125,8 +125,8 @@ and its finding that the tracking bias lowers the worst phase excursion of a car
 28.6 to 19.8° but leaves the loss peak of the switches in transition (R-11).
 
 The cost is gate drive: the switches see VDD − VB in the on state, so they widen from 4 to
-5 µm a finger to hold ``swa_q`` at ss, 125 °C and 1.08 V, and the array's capacitance at
-code 0 rises by 29 fF a side.
+5 µm a finger to hold ``swa_q`` on the capacitance-only extraction at ss, 125 °C and
+1.08 V, and the array's capacitance at code 0 rises by 29 fF a side.
 
 Sizing
 ~~~~~~
@@ -154,9 +154,12 @@ Results
 The benches ``switched_array`` (an ac run at 2.4 GHz with P and N at the supply and one
 copy of the cell for each code), ``switched_ramp`` (a transient of a step on D0 and U0) and
 ``switched_half`` (the common gate level at which the array reads half its range, found
-by bisection at DC with an ac reading at 2.4 GHz) run on Magic's extraction. The figures
-are from ``signoff run signoff/primitives.toml`` on the drawing with the tracking bias.
-The capacitance is a side, twice that between P and N.
+by bisection at DC with an ac reading at 2.4 GHz) run on Magic's extraction. Magic's
+extraction holds capacitance only, so the Q at code 63 leaves out the resistance of the
+bottom-plate wiring. With that resistance the drawn cell's Q at code 63 falls under 30 at
+tt and at ss, 125 °C, 1.08 V. The figures are from ``signoff run signoff/primitives.toml``
+on the drawing with the tracking bias. The capacitance is a side, twice that between P
+and N.
 
 .. list-table::
    :header-rows: 1
